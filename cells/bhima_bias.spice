@@ -38,24 +38,24 @@ XMN2b pg ng nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58
 XMN2c pg ng nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN2d pg ng nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- R: res_high_po, 16 x (w=1 l=78) in series, ~390 kOhm: sets I0 = 0.4 uA
-*      (Iu = 2.0 / 0.30 uA at tt); w=1 for width tolerance, segments for a folded layout
-XR1  nr  r1  vss sky130_fd_pr__res_high_po w=1 l=78
-XR2  r1  r2  vss sky130_fd_pr__res_high_po w=1 l=78
-XR3  r2  r3  vss sky130_fd_pr__res_high_po w=1 l=78
-XR4  r3  r4  vss sky130_fd_pr__res_high_po w=1 l=78
-XR5  r4  r5  vss sky130_fd_pr__res_high_po w=1 l=78
-XR6  r5  r6  vss sky130_fd_pr__res_high_po w=1 l=78
-XR7  r6  r7  vss sky130_fd_pr__res_high_po w=1 l=78
-XR8  r7  r8  vss sky130_fd_pr__res_high_po w=1 l=78
-XR9  r8  r9  vss sky130_fd_pr__res_high_po w=1 l=78
-XR10 r9  r10 vss sky130_fd_pr__res_high_po w=1 l=78
-XR11 r10 r11 vss sky130_fd_pr__res_high_po w=1 l=78
-XR12 r11 r12 vss sky130_fd_pr__res_high_po w=1 l=78
-XR13 r12 r13 vss sky130_fd_pr__res_high_po w=1 l=78
-XR14 r13 r14 vss sky130_fd_pr__res_high_po w=1 l=78
-XR15 r14 r15 vss sky130_fd_pr__res_high_po w=1 l=78
-XR16 r15 vss vss sky130_fd_pr__res_high_po w=1 l=78
+* ---- R: res_high_po at the kit's 0.69 um width, 16 x l=53.5 in series (526 ohm + 471 ohm/um
+*      each), ~410 kOhm: sets I0 = 0.4 uA (Iu = 2.0 / 0.30 uA at tt); segments for a folded layout
+XR1  nr  r1  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR2  r1  r2  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR3  r2  r3  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR4  r3  r4  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR5  r4  r5  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR6  r5  r6  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR7  r6  r7  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR8  r7  r8  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR9  r8  r9  vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR10 r9  r10 vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR11 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR12 r11 r12 vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR13 r12 r13 vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR14 r13 r14 vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR15 r14 r15 vss sky130_fd_pr__res_high_po_0p69 l=53.5
+XR16 r15 vss vss sky130_fd_pr__res_high_po_0p69 l=53.5
 
 * ---- mode-switched mirror: units identical to MN1's (gate ng), 3 always on = 0.30 uA
 XMOL1 pbias ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,19 +1,20 @@
 * bhima_divider: feedback divider of bhima-buffer (hand-written), gain 1 + R1/R2 = 2.
-* 8 equal res_high_po units (w=1 l=152.5: 299 ohm head + 325 ohm/sq x 152.7 sq = 50.0 kOhm each),
+* 8 equal res_high_po units at the kit's 1.41 um width (l=215.9: 278 ohm of heads + 230.3 ohm/um,
+* 50.0 kOhm each at tt),
 * 4 in series from vout to fb (R1 = 200 kOhm) and 4 from fb to vss (R2 = 200 kOhm): the ratio
-* depends on matching alone (same width, length, temperature and corner). Width 1 um: res_high_po
-* mismatch 2.06 %um -> 0.17% a unit, ~0.06% on the gain (DR-10). Drawn interdigitated with dummies.
+* depends on matching alone (same width, length, temperature and corner). At 1.41 um, res_high_po
+* mismatch 2.06 %um gives 0.12% a unit and ~0.04% on the gain. Drawn interdigitated with dummies.
 * Cf (cap_mim_m3_1) across R1 cancels the pole of R1||R2 with fb's capacitance C_fb (the pair's
 * gate and wiring): R1 Cf = R2 C_fb (DR-9).
 .subckt bhima_divider vout fb vss
-XR1 vout na vss sky130_fd_pr__res_high_po w=1 l=152.5
-XR2 na nb vss sky130_fd_pr__res_high_po w=1 l=152.5
-XR3 nb nc vss sky130_fd_pr__res_high_po w=1 l=152.5
-XR4 nc fb vss sky130_fd_pr__res_high_po w=1 l=152.5
-XR5 fb nd vss sky130_fd_pr__res_high_po w=1 l=152.5
-XR6 nd ne vss sky130_fd_pr__res_high_po w=1 l=152.5
-XR7 ne nf vss sky130_fd_pr__res_high_po w=1 l=152.5
-XR8 nf vss vss sky130_fd_pr__res_high_po w=1 l=152.5
+XR1 vout na vss sky130_fd_pr__res_high_po_1p41 l=215.9
+XR2 na nb vss sky130_fd_pr__res_high_po_1p41 l=215.9
+XR3 nb nc vss sky130_fd_pr__res_high_po_1p41 l=215.9
+XR4 nc fb vss sky130_fd_pr__res_high_po_1p41 l=215.9
+XR5 fb nd vss sky130_fd_pr__res_high_po_1p41 l=215.9
+XR6 nd ne vss sky130_fd_pr__res_high_po_1p41 l=215.9
+XR7 ne nf vss sky130_fd_pr__res_high_po_1p41 l=215.9
+XR8 nf vss vss sky130_fd_pr__res_high_po_1p41 l=215.9
 * Cf = 0.54 pF (16.3 x 16.3 um): C_fb is ~0.57-0.59 pF at tt (the pair's gates and wiring); Cf sits
 * ~8% below it, so the cap-high corners (MIM +11.5%, gates not) leave a short settling tail (DR-9).
 XCF fb vout sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3

@@ -36,10 +36,10 @@ XMP3 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.9
 XMP4 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
 XMP5 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
 XMP6 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
-* --- nulling resistor, res_high_po w=1 (~325 ohm/sq): RZA 6 sq ~2.2 kOhm ~ 2/gm2 (fast),
-* RZB 14 sq ~4.9 kOhm added in low power, where gm2 is ~5x lower.
-XRZA o1 n1 vss sky130_fd_pr__res_high_po w=1 l=6
-XRZB n1 z vss sky130_fd_pr__res_high_po w=1 l=14
+* --- nulling resistor, res_high_po at the kit's 1.41 um width (278 ohm + 230 ohm/um): RZA
+* 2.3 kOhm ~ 2/gm2 (fast), RZB 4.9 kOhm added in low power, where gm2 is ~5x lower.
+XRZA o1 n1 vss sky130_fd_pr__res_high_po_1p41 l=8.9
+XRZB n1 z vss sky130_fd_pr__res_high_po_1p41 l=20.2
 * fast mode shorts RZB: nfet w=8 l=0.15, ~0.15 kOhm at 1.2 V of drive, << RZA.
 XSRZ n1 fm z vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=8.58
 * --- Miller capacitors, cap_mim_m3_1 (2 fF/um2 on (w + 0.15)(l + 0.15)):
