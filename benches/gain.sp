@@ -28,6 +28,7 @@ if abs(mid - 2*xmid) > 0.010
   let giveup = 1
   echo "note: vout $&mid V at vin $&xmid V: the amplifier does not follow"
 end
+set figure = gain
 .include meas/slope.inc
 * headroom: the pair's smaller source-drain voltage at vin = 0.2 V, less 4kT/q, in mV
 let vsda = v(xbuf.xcore.x1.s)[0] - v(xbuf.xcore.x1.d1)[0]

@@ -2,14 +2,14 @@
 * The leaves are wired exactly as in bhima_buffer (a test compares this wiring with that cell),
 * except that the probe Vprobe / Iprobe breaks the loop between the core's output (vx) and the node
 * of the divider and the 2 pF load (vout) (DR-2). The measurement is benches/meas/tian.inc.
-.param vdd=1.8 fast=1 pin_open=0
+.param vdd=1.8 fast=1 pin_open=0 vin=0.4
 Vdd vdd 0 {vdd}
 * mode pin: {fast} x vdd through the driver's 1 kOhm; fast = 0.5 is a driver stuck at vdd/2, and
 * pin_open = 1 leaves the pin unconnected (the resistor becomes 1e15 ohm, ~1 fA: a parameter cannot
 * remove an element) (DR-6)
 Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast {1k + pin_open*1e15}
-Vin vs 0 dc 0.4
+Vin vs 0 dc {vin}
 Rs vs vin 10k
 * --- leaves as in bhima_buffer (instance names and ports kept); XCORE's output is vx here
 XMODE vdd 0 fast fm fm_b bhima_mode

@@ -8,7 +8,8 @@
 * The core runs at a fixed current in both modes.
 * Mirror: NMOS units equal to MN1's unit (0.1 uA each) sink the pbias diode current Iu:
 * 3 units always (0.30 uA, low power) + 17 units through a transmission gate (fast: 2.0 uA).
-* pbias: gate of a PMOS diode of 2 units pfet_01v8_lvt w=4 l=2 (Iu/2 each), the core's unit.
+* pbias: the gate of a PMOS diode (pdio) of 2 units pfet_01v8_lvt w=4 l=2 (Iu/2 each), the core's unit,
+* through an RC filter.
 * Start-up: while ng is low the detector (XMPU* up, XMSD down) holds su high and XMSU
 * injects from pg into ng. Two inverters make su a logic level. Once ng is up, XMSD pulls sd
 * and su to vss and XMSU turns off (Vgs = su - ng < 0). Detector idle current ~30 nA.
@@ -58,9 +59,9 @@ XR15 r14 r15 vss sky130_fd_pr__res_high_po_0p69 l=53.5
 XR16 r15 vss vss sky130_fd_pr__res_high_po_0p69 l=53.5
 
 * ---- mode-switched mirror: units identical to MN1's (gate ng), 3 always on = 0.30 uA
-XMOL1 pbias ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOL2 pbias ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOL3 pbias ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOL1 pdio ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOL2 pdio ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOL3 pdio ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 17 more units in fast mode (3 + 17 = 20 -> 2.0 uA, ratio 6.67); switched at the drain so
 * the switch's drop does not enter the mirror's Vgs; off: nsw sits at vss through the units
 XMOF1  nsw ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -82,12 +83,17 @@ XMOF16 nsw ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 XMOF17 nsw ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * transmission gate pbias-nsw: the pfet (fm_b) conducts at pbias ~1.0-1.5 V where the nfet
 * (fm, body-effect Vth ~0.7 V) is weak; short l=0.5, drop < 10 mV at 1.7 uA
-XMSWN pbias fm   nsw vss sky130_fd_pr__nfet_01v8     w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSWP nsw   fm_b pbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSWN pdio fm   nsw vss sky130_fd_pr__nfet_01v8     w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSWP nsw   fm_b pdio vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- pbias diode: exactly 2 units of the core's unit (pfet_01v8_lvt w=4 l=2), Iu/2 each
-XMPD1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPD2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD1 pdio pdio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD2 pdio pdio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pbias filter: 83 kOhm (res_high_po 0.69 um, l=177) into the core's ~3.6 pF of mirror gates, tau
+* ~0.3 us. A mode change then moves the core's currents slower than the loop can follow: the change
+* to fast kicked vout by 106 mV with the gates on the diode, 35 mV with the filter (acquire, tt).
+XRF pdio pbias vss sky130_fd_pr__res_high_po_0p69 l=177
 
 * ---- start-up
 * detector pull-up: 4 x pfet_01v8 w=0.42 l=16 in series (l=20 has no valid ss model), gate at

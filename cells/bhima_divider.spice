@@ -18,7 +18,4 @@ XR8 nf vss vss sky130_fd_pr__res_high_po_1p41 l=215.9
 * Cf = 0.54 pF (16.3 x 16.3 um): C_fb is ~0.57-0.59 pF at tt (the pair's gates and wiring); Cf sits
 * ~8% below it, so the cap-high corners (MIM +11.5%, gates not) leave a short settling tail (DR-9).
 XCF fb vout sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-* --- estimated wire loads (schematic only; removed once the block is drawn)
-Cw_fb fb vss 20f
-Cw_vout vout vss 20f
 .ends bhima_divider

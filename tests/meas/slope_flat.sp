@@ -8,6 +8,7 @@ dc Vin 0.2 0.6 0.005
 let x = v(vs)
 let y = v(vout)
 let giveup = 1
+set figure = gain
 .include ../../benches/meas/slope.inc
 .endc
 .end

@@ -10,6 +10,7 @@ dc Vin 0.2 0.6 0.005
 let x = v(vs)
 let y = v(vout2)
 let giveup = 0
+set figure = gain
 .include ../../benches/meas/slope.inc
 .endc
 .end
