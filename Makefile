@@ -3,6 +3,7 @@
 #                   on every configuration in signoff/ and the pending list
 #   make tt         the main job: the whole circuit into the SAR sampling network at the typical corner
 #   make layout     draws bhima_core and bhima_divider into build/gds/
+#   make pictures   the layout PNGs in doc/ (layout/plot_layout.py)
 #   make crossings  the corner-closing run (outside CI): each block's shortest benches at the crossings
 #   make test       the project's own tests only
 SHELL := /bin/bash
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_hot_1v7 fs_cold sf_hot sf_cold ss_cold_rclow ss_hot_rclow ff_hot_rchigh
 CROSSING_BENCHES := gain loop settle startup supply
 
-.PHONY: check signoff test tt layout crossings pending clean
+.PHONY: check signoff test tt layout pictures crossings pending clean
 
 check: test layout signoff
 
@@ -27,6 +28,9 @@ tt: layout
 layout:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/bhima_layout.py
+
+pictures: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # Each run's log stays in build/crossings/; a bench that fails to run is reported and the rest go on.
 crossings: layout

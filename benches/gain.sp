@@ -3,13 +3,17 @@
 * The whole circuit (bhima_buffer: mode receiver, bias, core, divider) from {vdd}, the mode pin
 * driven to {fast} through 1 kOhm, the input through the sensor's 10 kOhm, 2 pF (kit MIM) on vout.
 .param vdd=1.8 fast=1
-.include ../cells/bhima_buffer.spice
 Vdd vdd 0 {vdd}
 Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast 1k
 Vin vs 0 dc 0.4
 Rs vs vin 10k
-XBUF vdd 0 vin vout fast bhima_buffer
+* leaves as in bhima_buffer (instance names and ports kept), so that the pair's nodes can be probed
+* once the core is extracted (only a deck's own instances get their inner nets renamed)
+XMODE vdd 0 fast fm fm_b bhima_mode
+XBIAS vdd 0 fm fm_b pbias bhima_bias
+XCORE vdd 0 vin fb vout pbias fm fm_b bhima_core
+XDIV  vout fb 0 bhima_divider
 * SAR sampling capacitor, 2 pF: cap_mim_m3_1 31.5 x 31.5 um
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * 4kT/q at the run's temperature: the pair's drain-source saturation voltage in weak inversion
@@ -31,8 +35,8 @@ end
 set figure = gain
 .include meas/slope.inc
 * headroom: the pair's smaller source-drain voltage at vin = 0.2 V, less 4kT/q, in mV
-let vsda = v(xbuf.xcore.x1.s)[0] - v(xbuf.xcore.x1.d1)[0]
-let vsdb = v(xbuf.xcore.x1.s)[0] - v(xbuf.xcore.o1)[0]
+let vsda = v(xcore.x1.s)[0] - v(xcore.x1.d1)[0]
+let vsdb = v(xcore.x1.s)[0] - v(xcore.o1)[0]
 let vsdmin = vsda
 if vsdb < vsda
   let vsdmin = vsdb

@@ -32,5 +32,14 @@ if abs(vo - 2*vi) < 0.010
   set okop = 1
 end
 .include meas/tian.inc
+
+* feedback factor v(fb)/v(vout) from the last AC run: C_fb against the lead capacitor Cf
+if $okop > 0
+  let vfb = v(fb)
+  let vvout = v(vout)
+  let fit_from = 1e6
+  let fit_to = 2e7
+  .include meas/betafit.inc
+end
 .endc
 .end

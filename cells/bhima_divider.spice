@@ -15,7 +15,7 @@ XR5 fb nd vss sky130_fd_pr__res_high_po_1p41 l=215.9
 XR6 nd ne vss sky130_fd_pr__res_high_po_1p41 l=215.9
 XR7 ne nf vss sky130_fd_pr__res_high_po_1p41 l=215.9
 XR8 nf vss vss sky130_fd_pr__res_high_po_1p41 l=215.9
-* Cf = 0.54 pF (16.3 x 16.3 um): C_fb is ~0.57-0.59 pF at tt (the pair's gates and wiring); Cf sits
-* ~8% below it, so the cap-high corners (MIM +11.5%, gates not) leave a short settling tail (DR-9).
-XCF fb vout sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+* Cf = 0.59 pF (17.0 x 17.0 um), fitted on the extracted core and divider: C_fb/Cf is 1.07-1.31
+* fast and 0.96-1.14 low power over the corners; 17.0 um gave the shortest worst-case fast settling.
+XCF fb vout sky130_fd_pr__cap_mim_m3_1 w=17.0 l=17.0
 .ends bhima_divider

@@ -42,10 +42,4 @@ XMN3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.
 XMN4 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
 XMN5 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
 XMN6 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-* --- estimated wire loads (schematic only; removed once the block is drawn)
-Cw_s  s  vss 30f
-Cw_d1 d1 vss 15f
-Cw_o1 o1 vss 15f
-Cw_inp inp vss 20f
-Cw_inn inn vss 20f
 .ends bhima_input_stage

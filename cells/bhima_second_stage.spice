@@ -60,10 +60,4 @@ XSPK2 zp fm vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 * (offset bench operating point), so CCB is switched in with < 25 fC of charge step.
 XMRP vrep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* --- estimated wire loads (schematic only; removed once the block is drawn)
-Cw_vout vout vss 40f
-Cw_z    z    vss 10f
-Cw_zb   zb   vss 10f
-Cw_n1   n1   vss 5f
-Cw_vrep vrep vss 5f
 .ends bhima_second_stage

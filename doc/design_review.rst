@@ -1,31 +1,242 @@
-# bhima-buffer: review table
+bhima-buffer: design review
+===========================
 
-Every finding of the plan's design review ("bhima-buffer: design review of the plan", one round by
-reading, DR-1..DR-11) and of the second review of the plan (cases 1-3, also by reading), with the
-test or run that shows its fix here and its status. "Shown" means the named run or test was made
-and gave the result quoted; figures are from the schematic (no block is drawn yet), from
-`signoff run signoff/bhima.toml` on 2026-12-25 (its table: build/signoff/bhima/spec/table.md).
+The plan was reviewed before any design work by reading (findings DR-1 to DR-11), and again
+when the controller and the model were planned (cases 1 to 3). The first landed schematic was
+then reviewed by simulation (R-1 to R-5), and the plan for the layout, the model and the
+controller by reading (R-6 to R-10). Each finding is a failing case worked through the design.
+The table gives its severity, the fix or the reason for none, the test or run that covers it,
+and where it stands.
 
-## Design review of the plan
+Severity: *high* where a binding row, the function or LVS would fail; *medium* where a figure
+would be judged wrongly or a check would be blind; *low* where only a margin or a printed
+figure moves.
 
-| # | Finding | Fix in this design | Shown by | Status |
-|---|---|---|---|---|
-| DR-1 | Bottom of the input range checked at the wrong corner | pair n-well at vdd (body effect lifts Vsg at vin = 0.2 V), nfet_01v8_lvt mirror at low Vgs (bhima_input_stage) | gain bench prints headroom_mv (pair Vsd less 4kT/q at vin = 0.2 V) at every corner; project rows headroom_fast / headroom_lp (>= 50 mV): worst 166 mV fast, 170 mV low power, both at ff_hot; gain rows met at every corner | shown at the four corners; the fs and fast-hot 1.7 V crossings wait for the corner-closing run (pending: crossings) |
-| DR-2 | The loop bench can't break the loop through bhima_buffer | benches/loop.sp instantiates the four leaves wired as bhima_buffer, Tian probe between the core's output and the divider + 2 pF node | tests/leaf_wiring.py (run by tests/run.sh) compares the deck's leaf wiring with bhima_buffer and requires the probe between XCORE and XDIV; it refuses three miswired cases in tests/cases/ and a missing file; pm rows met at every corner (worst 81.1 deg) | shown |
-| DR-3 | Start-up, supply and settle figures pass a dead circuit | each bench prints no value unless the circuit works: startup (bias current within +-30% of design, start-up signal off, vout within 10 mV of 2 vin), supply (vout within 10 mV of 0.8 V), settle (a 0.4 V +- 1% step), gain and headroom, loop, offset and acquire (output follows the input) | planted fault tests/faults/no_startup.patch (XMSU removed) as a [[fault]] with fails = "spec:startup": caught (at ss_cold the bias stays dead, the bench prints no value); with pbias tied to vdd by hand (a dead core, not kept) every bench at tt printed no value; tests/test_meas.py feeds the settle measurement a half step and a falling step, which give no value | shown |
-| DR-4 | The switched half of Cc floats and kicks the loop at fast -> lp | CCB switched on the o1 side (nfet, ~1.2 V drive); in fast mode its plate is parked through two long nfets on vrep, a replica of o1's quiescent voltage; fm/fm_b break-before-make (bhima_mode, 5-8 ns dead time) | acquire bench: fast -> low power after 19 us at vout = 1.2 V, low power -> fast after 32 us at 0.4 V; prints peak_mv and recovery_us (tt: 107 mV, 3.1 us; 2.9-4.4 us over the corners); vrep is within +-10 mV of o1's fast-mode level at tt, ss_cold and ff_hot; function rows met at every corner | shown; the waits that use recovery_us come with the controller (DR-5) |
-| DR-5 | The controller's ready waits are checked against nothing | not built: bhima_ctrl is later work | - | pending (controller, acquire_with_controller) |
-| DR-6 | The mode pin has no defined state when open or at mid-level | bhima_mode: CMOS Schmitt trigger (hysteresis ~0.3 V at tt) and a 20 x 0.42/16 nfet pull-down (<= 0.2 uA with the pin high) | project rows: supply with fast at vdd/2 (86.2 uA, fast mode, tt) and open (14.3 uA, low power, tt); loop at vdd/2 and open (>= 81.1 deg at every corner) | shown |
-| DR-7 | A single-pole model can't agree within 15% on 0.1% settling | settle bench runs at reltol = 1e-5 (abstol 1e-13, vntol 1e-7); the model half (p2 from the loop run) comes with the model | benches/settle.sp options | deck half shown; model half pending (model) |
-| DR-8 | Offset budget used the wrong mirror coefficient and gm ratio | pair 4 + 4 separate instances, 288 um2 a side (10.9 mV um); mirror nfet_01v8_lvt (5.46 mV um), 3 + 3 separate instances, 180 um2 a side, sized for gm_n/gm_p ~1.15-1.2 (read from the operating point at tt in both modes) | offset rows, 30 fixed-seed samples each mode: sigma 1.07 mV fast, 1.12 mV low power (limit 1.5); the mirror's doublet is inside the loop run (pm >= 81.1 deg at ff_hot) | shown (stretch 1.0 mV not met: pending offset_stretch) |
-| DR-9 | The MIM lead capacitor can't track the pair's gate capacitance | Cf sized from the measured C_fb (about 0.57 pF at tt: in a design run of the core and divider with an ideal bias current, not kept in the project, the feedback factor v(fb)/v(vout) stayed within 1.2% of 0.5 up to 10 MHz with Cf = 0.59 pF), then centred 8% low (0.54 pF) so that the cap-high corners, where the MIM is ~12% high, leave a smaller tail; settle runs 4 us past the step in fast mode | settle_fast at ss_hot: with Cf = 0.59 pF the output showed a ~120 ns tail after fb had settled (0.87 us in all); with 0.54 pF 0.72 us (ss_cold 0.69 us); with the final mirror ratios 0.69 us (ss_cold 0.62 us) | shown on the schematic; Cf is to be resized from the extracted C_fb with the layout |
-| DR-10 | The gain budget left out the divider's ratio mismatch | eight equal res_high_po units 1 um wide (w=1 l=152.5, 50 kOhm), drawn interdigitated with dummies (layout later) | project rows gain_fast_mismatch / gain_lp_mismatch, 30 samples, mean +- 3 sigma: 1.9948..2.0028 fast, 1.9932..2.0011 low power (limit 1.99..2.01) | shown |
-| DR-11 | Extracted rows read as one row on a block alone | every locked row is in signoff/bhima.toml (kind models), which simulates each drawn leaf's extraction once its layout key is set | - | pending (layout, layout_configs): nothing is drawn yet, so every row is met on the schematic only |
+Unless another run is named, figures come from ``signoff run signoff/bhima.toml`` of
+RUN_DATE, with the core and the divider extracted from their layout and the mode receiver and
+the bias on their schematics.
 
-## Second review of the plan (cases found by reading)
+Review of the plan
+------------------
 
-| Case | Holds for the plan? | What is done | Status |
-|---|---|---|---|
-| 1. A mode change can land inside an acquisition, and the SAR keeps the bad sample | yes: the plan defines ready only as permission to start, and a bench that never requests a change during an acquisition cannot see it | the rule (a sample is valid only if ready stayed high through its whole acquisition) is written into the controller's pending row; the acquire bench must request changes early and late inside acquisitions in both directions once the controller drives the pin | not built yet (controller, acquire_with_controller) |
-| 2. A request during a running wait can replace the start-up wait with a short one | yes: the plan does not say what a request does during a wait | rule in the controller's pending row: every running wait ends before fast may change; a pending request is then applied with its own wait before ready rises; ctrl_bench must test requests in the reset and mode-change waits and short pulses | not built yet (controller, ctrl_bench_requests) |
-| 3. The model has no feedback doublet, so it can't match fast settling within 15% at ss_hot | yes: the transistor runs show the doublet's tail (settle at ss_hot, Cf = 0.59 pF: a ~120 ns tail after fb had settled, DR-9 above), which a constant beta cannot give | the model's pending row requires the feedback as R1, R2, Cf and C_fb from the same corner's block runs, with p2 taken after that network's phase is removed | not built yet (model) |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 26 26 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - The bottom of the input range, vin = 0.2 V, checked at the wrong corner: at ff_hot the
+       lvt pair's Vsg falls and the pair leaves saturation.
+     - high
+     - The pair's n-well on vdd (body effect), an nfet_01v8_lvt mirror at low Vgs. After R-1 the
+       pair is at W/L = 72.
+     - Rows headroom_fast and headroom_lp (gain bench, pair Vsd less 4kT/q >= 50 mV) at all five
+       corners; the corner-closing run.
+     - shown
+   * - DR-2
+     - The loop bench can't break the loop through bhima_buffer, so pm_deg is meaningless.
+     - high
+     - The loop bench instantiates the leaves wired as bhima_buffer, with the Tian probe between
+       the core's output and the divider and load node.
+     - tests/leaf_wiring.py compares the wiring and refuses three miswired cases; the pm rows.
+     - shown
+   * - DR-3
+     - Start-up, supply and settle figures pass a dead circuit.
+     - high
+     - Every bench prints no value unless the circuit works.
+     - Planted fault no_startup (start-up device removed), caught by the startup row; the
+       measurements' known-answer tests.
+     - shown
+   * - DR-4
+     - The switched half of Cc floats and kicks the loop at the change to low power.
+     - high
+     - CCB switched on the o1 side, its idle plate parked on a replica of o1, fm and fm_b
+       break-before-make.
+     - Acquire bench: mode changes after long stays at both output extremes, peak_mv and
+       recovery_us printed; function rows.
+     - shown
+   * - DR-5
+     - The controller's ready waits are checked against nothing with a mode-change transient.
+     - medium
+     - Waits from acquire's recovery_us over the corners plus margin; the controller drives the
+       pin in the acquire bench.
+     - ctrl_bench and the acquire bench with the controller.
+     - not built yet
+   * - DR-6
+     - The mode pin open or at mid-level leaves both modes half on, with crowbar current.
+     - medium
+     - Schmitt-trigger receiver with a weak long-L pull-down.
+     - Rows idd_pin_mid, idd_pin_open, pm_pin_mid, pm_pin_open.
+     - shown
+   * - DR-7
+     - A single-pole model can't agree within 15% on 0.1% settling.
+     - medium
+     - A second pole from the loop run in the model; the settle bench at reltol = 1e-5.
+     - Settle deck options; the model_settle row.
+     - deck half shown; model not built yet
+   * - DR-8
+     - The offset budget used the wrong mirror coefficient and gm ratio.
+     - high
+     - Pair 288 um2 a side and mirror 180 um2 a side, each of separate instances, sized with the
+       kit's coefficients.
+     - Offset rows, 30 samples at every corner.
+     - shown
+   * - DR-9
+     - The MIM lead capacitor can't track the pair's gate capacitance: a slow tail in fast
+       settling at the cap-high corners.
+     - medium
+     - Cf re-centred on C_fb read from the feedback factor of the extracted leaves.
+     - The loop bench's cfb_cf; settle_fast at ss_hot and at the passives-against-transistors
+       crossings.
+     - CF_STATUS
+   * - DR-10
+     - The gain budget left out the divider's ratio mismatch.
+     - high
+     - Eight equal units 1.41 um wide, interdigitated with dummies.
+     - Rows gain_fast_mismatch and gain_lp_mismatch (3 sigma of 30 samples); the divider's own
+       ratio row.
+     - shown
+   * - DR-11
+     - "One row on that block alone" read as: the binding rows not judged on the extracted
+       layout.
+     - medium
+     - Layout keys in the models configuration, so every row simulates the drawn leaves'
+       extraction; one analog configuration per drawn leaf for DRC, LVS and extraction.
+     - signoff/bhima.toml, signoff/bhima_core.toml, signoff/bhima_divider.toml.
+     - LAYOUT_STATUS
+
+Review of the controller and model plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 17 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A mode change lands inside an acquisition and the SAR keeps the bad sample.
+     - high
+     - A sample is valid only if ready stayed high through its whole acquisition; the acquire
+       bench requests changes early and late inside acquisitions, both ways.
+     - The acquire bench under the controller.
+     - not built yet
+   * - 2
+     - A request during a running wait replaces the start-up wait with a short one.
+     - high
+     - Every running wait ends before fast may change; a pending request is applied after it
+       with its own wait.
+     - ctrl_bench, with requests in the reset and mode-change waits and short pulses.
+     - not built yet
+   * - 3
+     - The model has no feedback doublet, so it can't match fast settling within 15% at
+       ss_hot.
+     - medium
+     - The model closes its loop through R1, R2, Cf and C_fb from the same corner's runs.
+     - model_settle.
+     - not built yet
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R-1
+     - At fs, 85 C, 1.7 V the pair's headroom at vin = 0.2 V is 39 mV (fast) and 42 mV (low
+       power), under the 50 mV rows.
+     - high
+     - Pair at w=36 l=2 (W/L = 72, same area): 72 and 69 mV there on the schematic.
+     - fs_hot is the fifth sign-off corner; headroom and gain-mismatch rows there.
+     - shown
+   * - R-2
+     - Loop gain and phase margin shown at mid-range only.
+     - medium
+     - The loop bench takes vin; rows at vin = 0.2 and 0.6 V.
+     - Rows pm_fast_range_ends, pm_lp_range_ends (>= 55 deg), loop_gain_fast_range_ends,
+       loop_gain_lp_range_ends (>= 46 dB), every corner.
+     - shown
+   * - R-3
+     - res_high_po drawn at an uncharacterised width (1 um).
+     - medium
+     - Divider units and Rz at 1.41 um, the bias resistor at 0.69 um, each by its width's own
+       device name.
+     - Gain mismatch rows; LVS of both drawn leaves.
+     - shown
+   * - R-4
+     - Offset sigma judged at the typical corner alone.
+     - medium
+     - The locked offset rows sample at every corner.
+     - Offset rows.
+     - shown
+   * - R-5
+     - The change to fast mode kicks vout by about 107 mV (tt).
+     - low
+     - pbias reaches the core through an RC filter (83 kOhm, ~0.3 us), so the stage currents
+       move slower than the loop.
+     - Acquire bench's peak_mv and recovery_us.
+     - KICK_STATUS
+
+Review of the layout, model and controller plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R-6
+     - The layer list can make neither a res_high_po (no 66/13) nor a MIM top-plate contact (no
+       via3 and met4).
+     - high
+     - The script draws 66/13 over each body at the schematic's l and reaches capm through via3
+       from met4; one unit and one lone MIM were extracted first.
+     - LVS of both drawn leaves.
+     - shown
+   * - R-7
+     - Cf planned in the core's layout, but its schematic is in the divider.
+     - high
+     - Cf is drawn in bhima_divider, capm on fb, met3 on vout.
+     - LVS of both drawn leaves.
+     - shown
+   * - R-8
+     - C_fb is mostly gate capacitance inside the transistor model, so no netlist lists it.
+     - high
+     - C_fb/Cf read from the feedback factor v(fb)/v(vout) of the extracted leaves at each
+       corner and mode.
+     - The loop bench's cfb_cf; the model (later) takes the same reading.
+     - R8_STATUS
+   * - R-9
+     - A characterised width extracts under its own device name, which netgen does not equate
+       with the generic one.
+     - high
+     - The schematics name sky130_fd_pr__res_high_po_1p41 and _0p69.
+     - LVS of both drawn leaves.
+     - shown
+   * - R-10
+     - A transistor-level controller in the acquire bench breaks the CI budget.
+     - medium
+     - The acquire bench will run the controller's RTL in d_cosim through one kit inverter.
+     - Acquire time in CI.
+     - not built yet

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # The project's own tests (what signoff does not check): the benches' measurements on signals
-# with known answers, and the leaf wiring of the decks that cannot instantiate bhima_buffer (DR-2).
+# with known answers, and the leaf wiring of the decks that instantiate the leaves themselves.
 # A case listed in tests/misses is a known miss: it is run and printed, and does not fail the run.
 set -uo pipefail
 cd "$(dirname "$0")/.."
@@ -16,6 +16,8 @@ python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/loop.sp --split vo
   || fail "benches/loop.sp is not wired as bhima_buffer"
 python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/startup.sp $bind \
   || fail "benches/startup.sp is not wired as bhima_buffer"
+python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/gain.sp $bind \
+  || fail "benches/gain.sp is not wired as bhima_buffer"
 # cases that must be refused: a wrong wiring each, and a missing file
 for case in tests/cases/loop_*.sp nonexistent.sp; do
   if python3 tests/leaf_wiring.py cells/bhima_buffer.spice "$case" --split vout=xcore,xdiv $bind > /dev/null; then

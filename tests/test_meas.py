@@ -71,6 +71,9 @@ CASES = {
     "recovery_down.sp": {"peak_mv": (50.0, 0.01), "recovery_us": (math.log(50 / 0.4), 0.01)},
     "tian_neg.sp": tian_answer(),
     "tian_pos.sp": {"pm_deg": NO_VALUE},
+    "betafit_lead.sp": {"cfb_cf": (1.2, 0.005)},
+    "betafit_lag.sp": {"cfb_cf": (0.8, 0.005)},
+    "betafit_noband.sp": {"cfb_cf": NO_VALUE},
 }
 
 

@@ -1,0 +1,17 @@
+* Test of benches/meas/betafit.inc: R1 = R2 = 200k, Cf = 0.5p, C_fb = 0.6p (ideal elements: test
+* only), read at 2-3 GHz, above the end of the AC run: no value.
+Vout vout 0 dc 0 ac 1
+R1 vout fb 200k
+Cf vout fb 0.5p
+R2 fb 0 200k
+Cfb fb 0 0.6p
+.control
+set num_threads=1
+ac dec 50 1 1g
+let vfb = v(fb)
+let vvout = v(vout)
+let fit_from = 2e9
+let fit_to = 3e9
+.include ../../benches/meas/betafit.inc
+.endc
+.end

@@ -51,6 +51,31 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     (l=1): vrep - o1 within +-10 mV at tt, ss_cold and ff_hot in fast mode (offset bench
     operating point); in low power zb is on z and the replica does not matter.
 
+20. **Pair out of saturation at the skewed corner.** The corner-closing run (`signoff sim` on the
+    crossings configuration, gain bench) gave the pair 39 mV (fast) and 42 mV (low power) of
+    headroom at vin = 0.2 V at fs, 85 C, 1.7 V, against the project's 50 mV row, with 0.63 mV of
+    integral nonlinearity. In this kit fs moves the lvt PMOS threshold down by ~155 mV and the
+    NMOS up by ~27 mV, so the pair's Vsg falls while the mirror's Vgs rises. Fix: the pair at
+    w=36 l=2 (W/L = 72) instead of w=48 l=1.5 (W/L = 128), same area, so the same mismatch:
+    the larger Vsg gives 72 mV fast and 69 mV low power there. fs_hot is kept as a fifth corner
+    of the sign-off configuration. Settling at ss_hot improved slightly (0.65 us fast).
+
+27. **Dummies extracted as diodes.** The first drawn pair and mirror rows left each end dummy's
+    outer strip unconnected; the extraction read the floating diffusion as junctions of its own
+    and LVS counted devices the schematic lacks. Fix: the outer strips on the source bus, with
+    each dummy's gate tied to its outer strip, so every dummy is shorted on its rail.
+28. **Tail dummy on the replica node.** The tail row's end dummy first shared its outer strip
+    with the replica's drain (vrep), which put a device across the parking replica's diode. Fix:
+    the replica sits on the dummy's vdd strip; the dummy's gate and both strips are on vdd.
+29. **First DRC run of the core.** Both decks flagged rpm.2 (Rz implants too close), capm.2b and
+    capm.11 (one continuous met3 plate under both compensation capacitors), LU.2 (the switch area
+    too far from a substrate tap) and mcon.2. Fix: the Rz bodies spaced, each MIM on its own met3
+    plate with a met3 bridge between them, ptap strips round the switch area, contact arrays at
+    the rule's pitch. Both decks are clean (bhima_core analog configuration).
+30. **Input capacitance moved by the drawing.** Extraction put 47 fF on inn against the 63 fF of
+    wire load the schematic had assumed; with Cf left where the schematic had it, fast settling
+    at ss_hot went from 0.585 us (schematic) to 0.703 us (extracted). Item 26 re-centres Cf.
+
 ## Divider (bhima_divider)
 
 6. **Lead capacitor.** Without Cf the loop's phase margin was 54 deg (Cc 5 pF, tt): the pole of
@@ -58,6 +83,34 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
    (R1 Cf = R2 C_fb) held the feedback factor within 1.2% of 0.5 up to 10 MHz: 88 deg (run folder,
    ideal bias current). See item 5
    for its final value.
+
+21. **Resistor width off the kit's fitted set.** Every res_high_po was 1 um wide, a width the kit
+    does not characterise. The divider units are now sky130_fd_pr__res_high_po_1p41 l=215.9
+    (50.0 kOhm at tt), Rz 1.41 um wide too (l=8.9 and 20.2) and the bias resistor 0.69 um
+    (16 x l=53.5). The wider units also tighten the gain's mismatch: 3 sigma of 30 samples
+    1.9962..2.0019 fast at tt, against 1.9948..2.0028 before.
+22. **rpm too narrow on a 0.69 um unit.** The implant drawn as the poly plus 0.2 um broke rpm.1a
+    (1.09 um against a 1.27 um minimum). Fix: rpm and psdm at least 1.27 um wide on narrow units.
+23. **vout shorted to fb after compacting.** Closing the unit gap from 0.8 to 0.48 um moved R4's
+    fb riser under Cf, where its via2 landed on the MIM's bottom plate (vout). LVS reported the
+    short and both DRC decks flagged capm.8 and via3. Fix: the fb riser runs over the guard
+    ring's right side, clear of Cf. The cell went from 6032 to 5177 um2.
+24. **MIM over-counted by the extraction.** With met4 over a whole top plate, Magic counts met4 to
+    met3 overlap capacitance (~84 aF/um2) that the top plate screens: 24 fF between fb and vout
+    on Cf's 16.3 um plate, ~4% of Cf. Fix: met4 only as a 1.8 um strip across the plate
+    (`signoff extract`: 5.3 fF).
+
+26. **Cf re-centred on the extracted circuit.** C_fb is mostly the pair's gate capacitance, inside
+    the transistor model, so it was fitted from the loop bench's AC run of v(fb)/v(vout) on the
+    extracted core and divider (betafit: C_fb/Cf = 1/beta_hf - 1 between 1 and 20 MHz). With
+    Cf 16.3 um (0.54 pF) the fit gave C_fb/Cf 1.17-1.43 fast and 1.07-1.24 low power over the five
+    corners (C_fb ~0.58-0.77 pF; lower in low power, where the pair sits nearer weak inversion).
+    Worst fast settling over the five corners (settle, `--at fast=1`) against Cf's side:
+    16.3 um 0.679 us, 16.7 um 0.557 us, 17.0 um 0.531 us, 17.3 um 0.706 us, 17.75 um 0.85 us
+    (ss_hot each time except at 17.75 um). Cf is 17.0 um (0.59 pF, +9%); C_fb/Cf is then
+    1.07-1.31 fast and 0.96-1.14 low power. settle_fast at ss_hot 0.531 us; at the
+    passives-against-transistors crossings 0.479 us (ss_hot_rclow) and 0.698 us (ff_hot_rchigh,
+    0.74 us on the schematic before); settle_lp at most 3.87 us (ss_hot).
 
 ## Bias (bhima_bias)
 
@@ -75,6 +128,14 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
 9. **A half-on start-up device.** With an analog start-up signal (and the hold-off of item 8, since
    removed) the injector stayed half on
    (0.2-1.8 uA) at tt and ss_cold. Fix: two inverters make the signal a logic level.
+
+25. **Mode-change kick.** The change to fast kicked vout by 106 mV (acquire, tt): the mirror's
+    extra units join the pbias diode at once, so the second stage's load steps up ~7x before
+    the common-source device can follow. Fix: pbias reaches the core through 83 kOhm
+    (res_high_po, 0.69 um) into the core's ~3.6 pF of mirror gates, a ~0.3 us time constant,
+    so the currents move slower than the loop: 35 mV and 2.6 us of recovery at tt. 167 kOhm
+    gave 32 mV but 3.5 us, so the smaller resistor stays. Start-up at ss_cold is unchanged
+    (77-83 us).
 
 ## Mode receiver (bhima_mode)
 
