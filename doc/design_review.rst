@@ -13,7 +13,7 @@ would be judged wrongly or a check would be blind; *low* where only a margin or 
 figure moves.
 
 Unless another run is named, figures come from ``signoff run signoff/bhima.toml`` of
-RUN_DATE, with the core and the divider extracted from their layout and the mode receiver and
+2026-12-25, with the core and the divider extracted from their layout and the mode receiver and
 the bias on their schematics.
 
 Review of the plan
@@ -90,10 +90,13 @@ Review of the plan
      - The MIM lead capacitor can't track the pair's gate capacitance: a slow tail in fast
        settling at the cap-high corners.
      - medium
-     - Cf re-centred on C_fb read from the feedback factor of the extracted leaves.
+     - Cf re-centred on C_fb read from the feedback factor of the extracted leaves: 16.3 to
+       17.0 um (0.59 pF). C_fb/Cf is then 1.07-1.31 in fast mode and 0.96-1.14 in low power
+       over the corners, and settle_fast is 0.531 us at ss_hot and 0.479 us at ss_hot with the
+       passives low.
      - The loop bench's cfb_cf; settle_fast at ss_hot and at the passives-against-transistors
        crossings.
-     - CF_STATUS
+     - shown
    * - DR-10
      - The gain budget left out the divider's ratio mismatch.
      - high
@@ -107,8 +110,9 @@ Review of the plan
      - medium
      - Layout keys in the models configuration, so every row simulates the drawn leaves'
        extraction; one analog configuration per drawn leaf for DRC, LVS and extraction.
-     - signoff/bhima.toml, signoff/bhima_core.toml, signoff/bhima_divider.toml.
-     - LAYOUT_STATUS
+     - signoff/bhima.toml, signoff/bhima_core.toml, signoff/bhima_divider.toml (both SIGNOFF
+       PASS).
+     - shown
 
 Review of the controller and model plan
 ---------------------------------------
@@ -190,8 +194,9 @@ Review of the first landing
      - low
      - pbias reaches the core through an RC filter (83 kOhm, ~0.3 us), so the stage currents
        move slower than the loop.
-     - Acquire bench's peak_mv and recovery_us.
-     - KICK_STATUS
+     - Acquire bench's peak_mv and recovery_us: 26-39 mV and 2.6-3.6 us over the corners (tt:
+       30 mV, 2.8 us).
+     - shown
 
 Review of the layout, model and controller plan
 -----------------------------------------------
@@ -225,8 +230,8 @@ Review of the layout, model and controller plan
      - high
      - C_fb/Cf read from the feedback factor v(fb)/v(vout) of the extracted leaves at each
        corner and mode.
-     - The loop bench's cfb_cf; the model (later) takes the same reading.
-     - R8_STATUS
+     - The loop bench's cfb_cf; the model takes the same reading.
+     - loop half shown; model not built yet
    * - R-9
      - A characterised width extracts under its own device name, which netgen does not equate
        with the generic one.

@@ -8,12 +8,14 @@ res_high_po divider. One mode pin, `fast`, scales the bias current (about 6.7x) 
 compensation (Cc 3.5 pF / 6.0 pF, with the nulling resistor) together, so bandwidth and slew rate
 follow the current: fast mode for 1 us acquisitions, low-power mode for 8 us ones.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), simulated in ngspice.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices (cells/), simulated in
+ngspice. The op-amp core and the divider are drawn by one klayout.db script (layout/) and
+extracted with Magic. The mode controller is synthesisable SystemVerilog (rtl/).
 
 ```
    fast ──► bhima_mode (Schmitt, pull-down, break-before-make) ── fm, fm_b ──┬─────────────┐
                                                                             ▼             ▼
-   vdd ──► bhima_bias (constant-gm + start-up, mode-switched mirror) ── pbias ──► bhima_core ──── vout ──► SAR: switch + 2 pF
+   vdd ──► bhima_bias (beta multiplier + start-up, mode-switched mirror) ── pbias ──► bhima_core ──── vout ──► SAR: switch + 2 pF
                                                  vin ──► inp ──────────────────►  (2 stages,    │
                                                                      fb ──► inn    Cc, Rz)      │
                                       vout ── R1 200k ── fb ── R2 200k ── vss   (bhima_divider, Cf across R1)
@@ -21,45 +23,71 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (cells/), si
 
 ## Results
 
-From `signoff run signoff/bhima.toml` (2026-12-25), **on the schematic** (no block is drawn yet;
-the specification judges most rows on extracted transistors, which is pending), at the corners
-tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C); worst
-case over the corners unless a corner is named. The run's full table: build/signoff/bhima/spec/table.md.
+From `signoff run signoff/bhima.toml` of 2026-12-25 (204 s on 8 cores). The op-amp core and the
+divider were simulated from their extracted layouts (Magic, C only); the mode receiver and the
+bias from their schematics, with estimated wire loads. signoff prints these rows as "met on the
+schematic" because two listed cells have no layout. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V,
+-20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85 C) and fs_hot (1.7 V, 85 C). The worst case over
+the corners is given unless a corner is named.
 
 | Row | Limit | Fast mode | Low-power mode | Source |
 |---|---|---|---|---|
-| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99..2.01 | 1.9987 (ss_cold) | 1.9970 (ss_cold) | schematic |
-| Same, mean +- 3 sigma of 30 mismatch samples, tt (project row, DR-10) | 1.99..2.01 | 1.9948..2.0028 | 1.9932..2.0011 | schematic |
-| Settling 0.6 -> 1.0 V to 0.1% into 2 pF | <= 1 us / <= 8 us | 0.69 us (ss_hot) | 3.79 us (ss_hot) | schematic |
-| Phase margin of the gain-2 loop | >= 55 deg | 81.1 deg (ff_hot) | 84.1 deg (ff_hot) | schematic |
-| Supply current, typical | <= 140 uA / <= 25 uA | 86.1 uA | 14.3 uA (stretch 15 met) | schematic |
-| Input offset sigma, 30 fixed-seed samples, typical | <= 1.5 mV | 1.07 mV | 1.12 mV (stretch 1.0 missed) | schematic |
-| Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 77-83 us | 76-79 us | schematic |
-| Whole circuit into the SAR sampling network, worst error, through fast -> low power -> fast | <= 4 mV (tt), <= 10 mV | 0.73 mV at tt, 1.01 mV at worst (ss_cold) | | schematic |
-| Mode change: largest output excursion and recovery to 0.4 mV (acquire bench) | (printed) | 105-117 mV, 2.9-4.4 us over the corners (tt: 107 mV, 3.1 us) | | schematic |
-| Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row, DR-1) | >= 50 mV | 166 mV (ff_hot) | 170 mV (ff_hot) | schematic |
-| Mode pin at vdd/2 / open (project rows, DR-6): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 81.1 deg | open: low power, 14.3 uA, >= 84.1 deg | schematic |
-| Model agreement, mode controller, layout, datasheet | | not built yet (signoff/pending) | | |
+| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99..2.01 | 1.9975 (fs_hot) | 1.9971 (fs_hot) | extracted core and divider |
+| Same, mean +- 3 sigma of 30 mismatch samples, tt (project row) | 1.99..2.01 | 1.9967..2.0015 | 1.9953..2.0001 | extracted core and divider |
+| Settling 0.6 -> 1.0 V to 0.1% into 2 pF | <= 1 us / <= 8 us | 0.531 us (ss_hot) | 3.87 us (ss_hot) | extracted core and divider |
+| Phase margin of the gain-2 loop | >= 55 deg | 79.2 deg (ff_hot) | 83.3 deg (ff_hot) | extracted core and divider |
+| Phase margin at vin = 0.2 and 0.6 V (project row) | >= 55 deg | 78.6 deg (ff_hot, 0.6 V) | 81.8 deg (ff_hot, 0.6 V) | extracted core and divider |
+| Loop gain at vin = 0.2 and 0.6 V (project row) | >= 46 dB | 55.3 dB (fs_hot, 0.2 V) | 53.2 dB (fs_hot, 0.2 V) | extracted core and divider |
+| Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row) | >= 50 mV | 70.2 mV (fs_hot) | 67.5 mV (fs_hot) | extracted core and divider |
+| Supply current, typical | <= 140 uA / <= 25 uA | 86.0 uA | 14.3 uA (stretch 15 met) | extracted core and divider |
+| Input offset sigma, 30 fixed-seed samples, tt and the three extreme corners | <= 1.5 mV | 1.047-1.061 mV | 1.062-1.091 mV (stretch 1.0 missed) | extracted core and divider |
+| Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 76-83 us | 76-79 us | schematic bias, extracted core and divider |
+| Whole circuit into the SAR sampling network, worst error, through fast -> low power -> fast | <= 4 mV (tt), <= 10 mV | 0.60 mV at tt, 1.46 mV at worst (fs_hot) | | extracted core and divider |
+| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | 26-39 mV, 2.6-3.6 us over the corners | | extracted core and divider |
+| Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 79.2 deg | open: low power, 14.3 uA, >= 83.3 deg | extracted core and divider |
+| Area of the drawn blocks | reported | core 10881 um2 | divider 5191 um2 | layout |
+| Model agreement, mode controller | | not built yet (signoff/pending) | | |
+
+The drawn blocks have their own configurations, signoff/bhima_core.toml and
+signoff/bhima_divider.toml, which run DRC (Magic), LVS (netgen) and extraction, and judge one row
+on each block alone. Both ended in SIGNOFF PASS on 2026-12-25. The corner-closing run at the
+crossings that the specification's ranges allow is in doc/crossings.md.
 
 ## Commands
 
-    make tt       # the main job: the whole circuit into the SAR sampling network at the typical corner
-    make check    # the tests, as CI runs them: signoff on every configuration, the pending list, own tests
+    make check      # the project's test command, as CI runs it
+    make tt         # the main job: the whole circuit into the SAR sampling network at the typical corner
+    make layout     # draws bhima_core and bhima_divider into build/gds/
+    make pictures   # the layout pictures in doc/
+    make crossings  # the corner-closing run (outside CI, about an hour)
+    make test       # the project's own tests alone
+    make pending    # what stands open
 
-`make check` needs the sign-off command `signoff` (installed on the project's machines; read
-`signoff help`), ngspice and the sky130A kit under $PDK_ROOT. `signoff run` prints one verdict as
-its last line; only **SIGNOFF PASS** is signed off. While parts are unbuilt or rows unmet it ends
-in SIGNOFF OPEN, and signoff/pending says what stands open and why.
+`make check` draws the layout, runs the project's own tests, then `signoff run` whole on every
+configuration in signoff/ and prints signoff/pending. It needs:
+
+- `signoff`, the sign-off command installed on the project's machines (read `signoff help`). Its
+  last line is the verdict, and only **SIGNOFF PASS** is signed off. While parts are unbuilt or
+  rows unmet it ends in SIGNOFF OPEN, and signoff/pending says what stands open and why.
+- ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT, and KLayout's Python module
+  (`$PYTHON_EXE`, or the PyPI package klayout, which .ci/run installs when it is missing).
+
+`.ci/run` installs what is missing and calls `make check`. On a clean clone it took TIME_CI.
 
 ## Layout of the project
 
 - cells/: one block a file: bhima_mode, bhima_bias, bhima_input_stage, bhima_second_stage,
   bhima_core (the two stages), bhima_divider, and the analog top bhima_buffer.
 - benches/: plain ngspice decks, one per figure family (gain, settle, loop, supply, offset,
-  startup, acquire); benches/meas/ holds their measurements, included in the decks.
-- signoff/: bhima.limits.toml (the locked limits, copied unchanged), bhima.toml (the
-  configuration: cells, benches, the project's own rows, planted faults), pending.
+  startup, acquire, and core_follower and divider_ratio for the drawn blocks alone);
+  benches/meas/ holds their measurements, included in the decks.
+- layout/: bhima_layout.py draws bhima_core and bhima_divider from the kit's layers;
+  plot_layout.py makes the pictures.
+- rtl/: the mode controller bhima_ctrl.
+- signoff/: bhima.limits.toml (the locked limits, copied unchanged), bhima.toml (every row of
+  the specification, the project's own rows, benches and planted faults), bhima_core.toml and
+  bhima_divider.toml (the drawn blocks), crossings/ (the corner-closing configuration), pending.
 - tests/: the measurements on signals with known answers (tests/meas, test_meas.py), the leaf
   wiring check (leaf_wiring.py, tests/cases), planted faults (tests/faults).
-- docs/: design-notes.md (each design failure, its cause and fix), review.md (every review
-  finding with the run that shows it).
+- doc/: design-notes.md (each design failure, its cause and fix), design_review.rst (every
+  review finding with the run that shows it), crossings.md, and the layout pictures.
