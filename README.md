@@ -72,7 +72,8 @@ configuration in signoff/ and prints signoff/pending. It needs:
 - ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT, and KLayout's Python module
   (`$PYTHON_EXE`, or the PyPI package klayout, which .ci/run installs when it is missing).
 
-`.ci/run` installs what is missing and calls `make check`. On a clean clone it took TIME_CI.
+`.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-25 it took
+5.5 minutes on 8 cores, while other jobs shared the machine.
 
 ## Layout of the project
 
