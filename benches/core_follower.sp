@@ -1,11 +1,10 @@
-* bhima-buffer core bench: bhima_core alone as a unity-gain follower (vout on inn) at 0.8 V into 2 pF
+* bhima_core alone as a unity-gain follower into 2 pF
 .param vdd=1.8 fast=1
 .param iu={fast ? 2.0u : 0.3u}
 Vdd vdd 0 {vdd}
 
 * BIAS AND MODE
-* The bias block's unit current Iu into a diode of the bias block's own two units (pfet_01v8_lvt
-* w=4 l=2), so the core sees the pbias it is designed for; fm and fm_b at the rails through 1 kOhm.
+* Iu into a diode of the bias block's own two units, so the core sees the pbias it is designed for.
 XPD1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPD2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Iu pbias 0 {iu}
@@ -26,7 +25,8 @@ op
 let err = 1000*(v(vout) - v(inp))
 let idd = -i(Vdd)*1e6
 let vo = v(vout)
-* a working core only: vout within 50 mV of inp
+
+* WORKING CORE
 if abs(err) < 50
   echo "follower_err_mv = $&err"
   echo "idd_ua = $&idd"

@@ -1,6 +1,4 @@
-* bhima-buffer offset bench: input offset in closed loop, v(vin) - v(fb) in mV at vin = 0.4 V
-* (fb is the op-amp's inverting input). Rows take the sigma of 30 fixed-seed mismatch samples.
-* The loop's finite gain adds vout/A (the same in every sample), which the sigma removes.
+* bhima-buffer input offset
 .param vdd=1.8 fast=1
 .include ../cells/bhima_buffer.spice
 Vdd vdd 0 {vdd}
@@ -9,14 +7,16 @@ Rfast fsrc fast 1k
 Vin vs 0 dc 0.4
 Rs vs vin 10k
 XBUF vdd 0 vin vout fast bhima_buffer
-* SAR sampling capacitor, 2 pF: cap_mim_m3_1 31.5 x 31.5 um
-XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 .control
 set num_threads=1
 op
+
+* OFFSET AT THE OP-AMP'S INPUTS
+* The loop's finite gain adds vout/A, the same in every sample, which the rows' sigma removes.
 let vos = (v(vin) - v(xbuf.fb))*1000
 let vo = v(vout)
-* working circuit: vout within 50 mV of 0.8 V (50 mV: 25 mV of input offset at gain 2), else no value
+* A working circuit holds vout within 50 mV of 0.8 V (25 mV of input offset at gain 2).
 if abs(vo - 0.8) < 0.050
   echo "vos_mv = $&vos"
 else

@@ -1,19 +1,19 @@
-* bhima-buffer supply bench: idle supply current from vdd, averaged over the last 5 us of a 40 us
-* transient (not an operating point), vin at 0.4 V. No value unless vout is within 10 mV of 0.8 V
-* there (a dead or stuck circuit prints none, DR-3).
+* bhima-buffer idle supply current
 .param vdd=1.8 fast=1 pin_open=0
 .include ../cells/bhima_buffer.spice
 Vdd vdd 0 {vdd}
-* mode pin: {fast} x vdd through the driver's 1 kOhm; fast = 0.5 is a driver stuck at vdd/2, and
-* pin_open = 1 leaves the pin unconnected (the resistor becomes 1e15 ohm, ~1 fA: a parameter cannot
-* remove an element) (DR-6)
+
+* MODE PIN
+* fast = 0.5 is a driver stuck at vdd/2. pin_open = 1 leaves the pin open through 1e15 ohm,
+* because a parameter cannot remove an element.
 Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast {1k + pin_open*1e15}
 Vin vs 0 dc 0.4
 Rs vs vin 10k
 XBUF vdd 0 vin vout fast bhima_buffer
-* SAR sampling capacitor, 2 pF: cap_mim_m3_1 31.5 x 31.5 um
-XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
+
+* An operating point can settle in a false state, so the current is taken from a transient.
 .control
 set num_threads=1
 tran 20n 40u

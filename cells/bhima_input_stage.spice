@@ -1,45 +1,38 @@
-* bhima_input_stage: first stage of the bhima-buffer op-amp (hand-written).
-* PMOS-input differential pair (pfet_01v8_lvt, n-well at vdd) over an NMOS current mirror,
-* PMOS tail mirrored from pbias. inp drives the output-side device, so o1 falls when inp rises
-* and the inverting second stage makes vout rise (inp is the non-inverting input).
-*
-* Unit: the bias diode is 2 x pfet_01v8_lvt w=4 l=2 carrying Iu (2.0 uA fast, 0.30 uA low power),
-* so a device of W = 4k um at l=2 carries k*Iu/2.
-* Diffusion: ad/as/pd/ps per instance follow a finger layout (0.29 um strips, gate edges excluded).
 .subckt bhima_input_stage vdd vss inp inn pbias o1
-* --- tail: 20 units = 10 Iu (20 uA fast, 3 uA low power); slew rate = Itail/Cc in both modes.
-* Four instances of 5 units each: w=20 as 5 fingers of 4 um, l=2, the bias diode's own finger, so
-* that narrow-width effects match (10 um fingers carried ~18% less than the nominal ratio).
-XMT1 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 pd=5.74 ps=5.74
+
+* Device unit: the bias diode is 2 x pfet_01v8_lvt w=4 l=2 carrying Iu (2.0 uA fast, 0.30 uA low
+* power), so a PMOS of W = 4k um at l=2 carries k Iu/2. Diffusion areas follow a finger layout
+* (0.29 um strips, gate edges excluded).
+
+* TAIL
+* Fingers of 4 um as in the bias diode, because 10 um fingers carried 18% less than the ratio.
+XMT1 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 pd=5.74 ps=5.74   $ 4 x 5 units = 10 Iu: 20 uA fast, 3 uA low power
 XMT2 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 pd=5.74 ps=5.74
 XMT3 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 pd=5.74 ps=5.74
 XMT4 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 pd=5.74 ps=5.74
-* --- input pair: 4 separate instances a side (common-centroid ABBA/BAAB, each draws its own
-* mismatch), w=36 l=2 (6 fingers of 6 um): 288 um2 a side, Pelgrom 10.9 mV um ->
-* sigma(pair) = sqrt(2)*10.9/sqrt(288) = 0.91 mV. l=1 gave too little output resistance
-* (first-stage gain ~30). W/L = 72 a side: at W/L = 128 (l=1.5) the pair's headroom at vin = 0.2 V
-* was 39 mV at fs, 85 C, 1.7 V; the extra Vsg of W/L = 72 brings it to ~70 mV. The pair stays in
-* moderate/weak inversion
-* (gm/Id ~18 fast, ~21 low power, read from the operating point at tt).
-* n-well at vdd: the body effect lifts Vsg ~0.15-0.25 V at vin = 0.2 V, which keeps the pair in
-* saturation above the mirror's Vgs at ff_hot (headroom, DR-1).
-XMA1 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
-XMA2 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
-XMA3 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
-XMA4 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
+
+* INPUT PAIR
+* inp drives the output-side half, so o1 falls as inp rises and the inverting second stage makes
+* inp the non-inverting input. Each side is 4 separate instances (ABBA/BAAB), so each draws its
+* own mismatch. The n-well sits on vdd: the body effect adds 0.15-0.25 V of Vsg at vin = 0.2 V,
+* which keeps the pair saturated above the mirror's Vgs at the fast PMOS corners.
+XMA1 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32   $ 288 um2 a side: 10.9 mV um gives 0.91 mV of pair offset
+XMA2 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32   $ W/L 72, not 128: 70 mV of headroom at fs, 85 C, 1.7 V (39 mV at W/L 128)
+XMA3 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32   $ l=2: at l=1 the first stage's gain was only 30
+XMA4 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32   $ gm/Id 18 fast, 21 low power (tt)
 XMB1 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
 XMB2 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
 XMB3 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
 XMB4 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
-* --- NMOS mirror load: nfet_01v8_lvt for a low Vgs (W/L = 20 a side: ~0.43 V at ff_hot, 10 uA),
-* so the pair keeps >= 0.17 V of Vsd at vin = 0.2 V (DR-1). 3 separate instances a side, w=20 l=3
-* (2 x 10 um): 180 um2 a side, 5.46 mV um -> sqrt(2)*5.46/sqrt(180) = 0.58 mV at the mirror,
-* times gm_n/gm_p ~1.15-1.2 (the mirror is near weak inversion too, at its low Vgs) -> ~0.7 mV
-* input-referred (DR-8); with the pair ~1.15 mV in all. L=3 also for output resistance.
-XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMN2 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMN3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
+
+* MIRROR LOAD
+* The lvt NMOS runs near weak inversion at its low Vgs, so gm_n/gm_p is 1.15-1.2 and its mismatch
+* reaches the input almost whole: it is sized in area like the pair.
+XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16   $ W/L 20 a side: Vgs 0.43 V at ff_hot, leaves the pair 0.17 V of Vsd
+XMN2 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16   $ 180 um2 a side: 5.46 mV um gives 0.58 mV, 0.7 mV at the input
+XMN3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16   $ l=3 for output resistance
 XMN4 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
 XMN5 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
 XMN6 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=3 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
+
 .ends bhima_input_stage

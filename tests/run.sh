@@ -10,6 +10,9 @@ fail() { echo "FAIL: $*"; status=1; }
 echo "== measurements on known signals (tests/test_meas.py)"
 python3 tests/test_meas.py || fail "a measurement gave a wrong answer"
 
+echo "== noise shares on known totals (tests/test_noise_share.py)"
+python3 tests/test_noise_share.py || fail "the noise shares gave a wrong answer"
+
 echo "== leaf wiring against bhima_buffer (tests/leaf_wiring.py)"
 bind="vdd=vdd vss=0 vin=vin vout=vout fast=fast"
 python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/loop.sp --split vout=xcore,xdiv $bind \

@@ -3,8 +3,8 @@
 *      that gives the final value, which ends at the run's end), real vstart (the value before the
 *      step), real stepnom (the nominal step, V), real band (the error band, V).
 * Out: vfinal, stepv, ts_us, and the line "settle_us = <ts_us>": the time from t50 until sig stays
-*      within +-band of vfinal. No value unless the step is stepnom +- 1% (a stuck or dead output,
-*      DR-3) and sig was seen outside the band after t50.
+*      within +-band of vfinal. No value unless the step is stepnom +- 1% (a stuck or dead output)
+*      and sig was seen outside the band after t50.
 let tend = time[length(time)-1]
 meas tran vfinal avg sig from=$&tfin to=$&tend
 let stepv = vfinal - vstart
