@@ -6,13 +6,14 @@
 #   make pictures   the layout PNGs in doc/ (layout/plot_layout.py)
 #   make crossings  the corner-closing run (outside CI): each block's shortest benches at the crossings
 #   make test       the project's own tests only
+#   make ctrl_bench ctrl_reset ctrl_flow   the mode controller's testbench, reset test and stock flow
 SHELL := /bin/bash
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_hot_1v7 fs_cold sf_hot sf_cold ss_cold_rclow ss_hot_rclow ff_hot_rchigh
 CROSSING_BENCHES := gain loop settle startup supply
 
-.PHONY: check signoff test tt layout pictures crossings pending clean
+.PHONY: check signoff test tt layout pictures crossings pending clean ctrl_bench ctrl_reset ctrl_flow
 
 check: test layout signoff
 
@@ -41,6 +42,36 @@ crossings: layout
 	    || echo "FAIL: $$bench did not run at $$corner (see $$log)"; \
 	  grep -E '^row' $$log; \
 	done; done | tee build/crossings/rows.txt
+
+# MODE CONTROLLER
+MODEL = model/bhima_model.sv
+
+ctrl_bench:
+	@test -f $(MODEL) || { echo "FAIL: the model $(MODEL) is missing"; exit 1; }
+	@mkdir -p build/ctrl_bench
+	verilator --lint-only --quiet -Wall rtl/bhima_ctrl.sv
+	verilator --binary --timing --no-sched-zero-delay --timescale 1ns/1ps -O2 -CFLAGS -O1 --Mdir build/ctrl_bench --top-module ctrl_bench \
+	  rtl/bhima_ctrl.sv $(MODEL) benches/ctrl/ctrl_bench.sv > build/ctrl_bench/verilator.log 2>&1 \
+	  || { tail -n 30 build/ctrl_bench/verilator.log; exit 1; }
+	build/ctrl_bench/Vctrl_bench +verilator+quiet
+
+# The reset test runs on the RTL, then on a netlist of kit cells with the kit's functional models.
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ctrl_reset:
+	@test -d "$(KIT_VERILOG)" || { echo "FAIL: no sky130_fd_sc_hd Verilog under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
+	@mkdir -p build/ctrl_reset
+	@echo "== RTL"
+	iverilog -g2012 -o build/ctrl_reset/rtl.vvp rtl/bhima_ctrl.sv benches/ctrl/ctrl_reset.sv
+	vvp -n build/ctrl_reset/rtl.vvp
+	@echo "== gate level: yosys onto sky130_fd_sc_hd (build/ctrl_reset/bhima_ctrl_gates.v)"
+	TMPDIR=/tmp yosys -q -l build/ctrl_reset/yosys.log -c benches/ctrl/ctrl_gates.tcl > /dev/null
+	@grep -E "^ +[0-9]+ +[0-9.]+ cells$$" build/ctrl_reset/yosys.log | tail -n 1 | awk '{print "netlist: " $$1 " cells, " $$2 " um2"}'
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/ctrl_reset/gates.vvp $(KIT_VERILOG)/primitives.v \
+	  $(KIT_VERILOG)/sky130_fd_sc_hd.v build/ctrl_reset/bhima_ctrl_gates.v benches/ctrl/ctrl_reset.sv
+	vvp -n build/ctrl_reset/gates.vvp
+
+ctrl_flow:
+	bash flow/ctrl_flow.sh
 
 pending:
 	@cat signoff/pending

@@ -11,7 +11,10 @@ module bhima_ctrl #(
     output logic ready      // vout valid for an acquisition
 );
 
-    localparam int unsigned COUNT_BITS = $clog2(RESET_WAIT + 1);
+    localparam int unsigned LONGEST_WAIT = (RESET_WAIT > TO_FAST_WAIT)
+        ? ((RESET_WAIT > TO_LP_WAIT) ? RESET_WAIT : TO_LP_WAIT)
+        : ((TO_FAST_WAIT > TO_LP_WAIT) ? TO_FAST_WAIT : TO_LP_WAIT);
+    localparam int unsigned COUNT_BITS = $clog2(LONGEST_WAIT + 1);
 
     typedef enum logic [1:0] {
         WAITING,  // a wait runs, ready low
@@ -44,6 +47,7 @@ module bhima_ctrl #(
     // SEQUENCER
     state_t state;
     logic [COUNT_BITS-1:0] count;
+    logic pending;  // the request differed from fast at some clock of the running wait
 
     // A wait of N clocks loads N - 1, so ready rises exactly N clocks after fast changes.
     function automatic logic [COUNT_BITS-1:0] wait_after(input logic to_fast);
@@ -52,19 +56,23 @@ module bhima_ctrl #(
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            state <= WAITING;
-            count <= COUNT_BITS'(RESET_WAIT - 1);
-            fast  <= 1'b0;
-            ready <= 1'b0;
+            state   <= WAITING;
+            count   <= COUNT_BITS'(RESET_WAIT - 1);
+            pending <= 1'b0;
+            fast    <= 1'b0;
+            ready   <= 1'b0;
         end else begin
             case (state)
                 WAITING:
                     if (count != '0) begin
                         count <= count - 1'b1;
-                    end else if (request != fast) begin
-                        // A request that came during the wait: ready is already low, so fast may change now.
-                        fast  <= request;
-                        count <= wait_after(request);
+                        if (request != fast) pending <= 1'b1;
+                    end else if (request != fast || pending) begin
+                        // A request seen during the wait, even one withdrawn since, is applied now with
+                        // its own wait; ready is already low, so fast may change at once.
+                        fast    <= ~fast;
+                        count   <= wait_after(~fast);
+                        pending <= (request == fast);
                     end else begin
                         ready <= 1'b1;
                         state <= READY;
@@ -76,9 +84,10 @@ module bhima_ctrl #(
                     end
                 DROPPED: begin
                     // The request is taken as it stood when ready fell, so a short pulse is still applied.
-                    fast  <= ~fast;
-                    count <= wait_after(~fast);
-                    state <= WAITING;
+                    fast    <= ~fast;
+                    count   <= wait_after(~fast);
+                    pending <= (request == fast);
+                    state   <= WAITING;
                 end
                 default: state <= WAITING;
             endcase

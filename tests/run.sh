@@ -27,6 +27,23 @@ for case in tests/cases/loop_*.sp nonexistent.sp; do
   fi
 done
 
+echo "== controller flow figures on known reports (tests/test_flow_figures.py)"
+python3 tests/test_flow_figures.py || fail "flow/figures.py gave a wrong figure or one from a bad report"
+
+# a copy of the controller whose ready has no reset: the reset test must count it
+echo "== reset test on a controller with ready left out of its reset"
+case_dir=$(mktemp -d)
+sed "/if (!rst_sync_n) begin/,/end else begin/{/ready *<= 1'b0;/d}" rtl/bhima_ctrl.sv > "$case_dir/bhima_ctrl.sv"
+if cmp -s rtl/bhima_ctrl.sv "$case_dir/bhima_ctrl.sv"; then
+  fail "the case without the reset of ready could not be made from rtl/bhima_ctrl.sv"
+elif iverilog -g2012 -o "$case_dir/reset.vvp" "$case_dir/bhima_ctrl.sv" benches/ctrl/ctrl_reset.sv \
+    && vvp -n "$case_dir/reset.vvp" | grep -Eq '^unknown_outputs = [1-9]'; then
+  echo "ok   unknown outputs counted"
+else
+  fail "the reset test did not count the unknown ready"
+fi
+rm -rf "$case_dir"
+
 echo "== known misses (tests/misses)"
 grep -Ev '^\s*(#|$)' tests/misses || echo "none"
 [ $status -eq 0 ] && echo "all own tests pass" || echo "own tests FAILED"

@@ -39,17 +39,24 @@ case over the corners unless a corner is named. The run's full table: build/sign
 | Mode change: largest output excursion and recovery to 0.4 mV (acquire bench) | (printed) | 105-117 mV, 2.9-4.4 us over the corners (tt: 107 mV, 3.1 us) | | schematic |
 | Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row, DR-1) | >= 50 mV | 166 mV (ff_hot) | 170 mV (ff_hot) | schematic |
 | Mode pin at vdd/2 / open (project rows, DR-6): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 81.1 deg | open: low power, 14.3 uA, >= 84.1 deg | schematic |
-| Model agreement, mode controller, layout, datasheet | | not built yet (signoff/pending) | | |
+| Mode controller testbench around the model: failed checks (both modes) | 0 | 0 | | RTL and model |
+| Mode controller reset test: unknown outputs | 0 | 0 on the RTL, 0 on the gate-level netlist | | RTL, netlist |
+| Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |
+| Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.748 ns (slow), hold 0.099 ns (fast) | | stock flow |
+| Model agreement, layout, datasheet | | not built yet (signoff/pending) | | |
 
 ## Commands
 
     make tt       # the main job: the whole circuit into the SAR sampling network at the typical corner
     make check    # the tests, as CI runs them: signoff on every configuration, the pending list, own tests
+    make ctrl_bench ctrl_reset ctrl_flow   # the mode controller's testbench, reset test and stock flow
 
 `make check` needs the sign-off command `signoff` (installed on the project's machines; read
-`signoff help`), ngspice and the sky130A kit under $PDK_ROOT. `signoff run` prints one verdict as
-its last line; only **SIGNOFF PASS** is signed off. While parts are unbuilt or rows unmet it ends
-in SIGNOFF OPEN, and signoff/pending says what stands open and why.
+`signoff help`), ngspice and the sky130A kit under $PDK_ROOT, and for the mode controller
+Verilator 5, Icarus Verilog 13, Yosys with read_slang and OpenROAD-flow-scripts under
+$FLOW_HOME. `signoff run` prints one verdict as its last line; only **SIGNOFF PASS** is signed
+off. While parts are unbuilt or rows unmet it ends in SIGNOFF OPEN, and signoff/pending says what
+stands open and why.
 
 ## Layout of the project
 
@@ -57,6 +64,9 @@ in SIGNOFF OPEN, and signoff/pending says what stands open and why.
   bhima_core (the two stages), bhima_divider, and the analog top bhima_buffer.
 - benches/: plain ngspice decks, one per figure family (gain, settle, loop, supply, offset,
   startup, acquire); benches/meas/ holds their measurements, included in the decks.
+- rtl/: the mode controller bhima_ctrl (synthesisable SystemVerilog); doc/controller.md describes it.
+- benches/ctrl/: its Verilator testbench with the model and a SAR, its Icarus reset test and the
+  yosys script for the gate-level netlist; flow/: the stock-flow script and its constraints.
 - signoff/: bhima.limits.toml (the locked limits, copied unchanged), bhima.toml (the
   configuration: cells, benches, the project's own rows, planted faults), pending.
 - tests/: the measurements on signals with known answers (tests/meas, test_meas.py), the leaf

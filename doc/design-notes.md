@@ -163,3 +163,19 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     5.2 us against 0.70 mV and 4.4 us). Debug runs of a signoff deck now set SPICE_USERINIT_DIR
     to signoff's folder; the run-folder figures in items 1-2 and 6 came from plain runs and are
     design estimates only.
+
+## Mode controller (bhima_ctrl)
+
+31. **Requests withdrawn inside a wait were dropped.** The first RTL compared the synchronised
+    request with `fast` only when a wait ended, so a request that came and went inside a wait was
+    never applied, while the same pulse outside a wait was. ctrl_bench gave 20 failures on it: a
+    10-clock request in the reset wait, one-clock pulses inside a mode-change wait, in the clock
+    after `ready` fell and at the last clock of a wait. Fix: a pending flag is set at any clock of
+    the wait, the clock of the change included, at which the request differs from `fast`; when the
+    wait ends with the flag set, `fast` changes with its own wait, and the withdrawn request then
+    brings it back with another.
+32. **Wait counter sized by the reset wait alone.** The counter's width came from RESET_WAIT, so
+    a mode-change wait longer than the reset wait was cut to that width (TO_LP_WAIT = 700 with
+    RESET_WAIT = 300 raised `ready` 512 clocks early in ctrl_bench). The present values (2200,
+    60 and 120 clocks) never reach it, but the mode-change waits are still to be set from the
+    transistors. Fix: the counter is sized by the longest of the three waits.

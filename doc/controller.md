@@ -1,0 +1,84 @@
+# Mode controller (bhima_ctrl)
+
+bhima_ctrl drives the buffer's mode pin `fast` and tells the SAR, through `ready`, when vout may
+be sampled. It runs on the SAR's clock (10 MHz). We keep `ready` low whenever `fast` may move, so
+the SAR never keeps a sample taken across a mode change or before the loop has recovered from one.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | SAR clock, 10 MHz |
+| rst_n | in | reset, asserted low asynchronously, released through a two-stage synchroniser |
+| fast_req | in | asynchronous level, 1 asks for fast mode, through a two-stage synchroniser |
+| fast | out | mode pin of bhima_buffer, 0 (low power) from reset |
+| ready | out | vout valid for an acquisition |
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| RESET_WAIT | 2200 clocks | after the synchronised release of rst_n: start-up limit 200 us plus low-power settling 8 us, with margin |
+| TO_FAST_WAIT | 60 clocks | after a change to fast mode |
+| TO_LP_WAIT | 120 clocks | after a change to low-power mode |
+
+The two mode-change waits are placeholders until they are set from the longest recovery that the
+acquire bench measures over the corners and crossings, plus margin.
+
+## Operation
+
+A level on fast_req that differs from `fast` reaches the sequencer two clocks after the first
+synchroniser stage samples it. `ready` falls at the next clock edge, and `fast` changes one clock
+later. `ready` rises exactly N clocks after `fast` changed, where N is the wait of the new mode.
+After reset, `fast` is 0 and `ready` rises exactly RESET_WAIT clocks after the second clock edge
+that follows the release of rst_n. Note that rst_n takes `fast` and `ready` low together, with no
+clock between them. The acquisition in progress is then repeated, because `ready` fell during it.
+
+No wait is ever cut short. A request seen at any clock of a running wait is applied when the wait
+ends, with its own wait, before `ready` rises. This holds for a request that was withdrawn before
+the wait ended: `fast` then goes to the requested mode and back, each change with its own wait.
+
+The SAR starts an acquisition (1 us in fast mode, 8 us in low power) at a clock edge with `ready`
+high, and keeps the sample only if `ready` stayed high through the whole acquisition. It repeats
+any other.
+
+## Short request pulses
+
+| Pulse on fast_req | In simulation | In silicon |
+|---|---|---|
+| shorter than a clock, no rising edge of clk inside it | lost | lost |
+| shorter than a clock, a rising edge inside it | applied | may be lost when the edge falls inside the first stage's setup or hold window |
+| one to two clocks | applied | may be lost in the same way when only one edge falls inside it |
+| two clocks or longer | applied | applied |
+
+An applied pulse always gives two changes, to the requested mode and back.
+
+## Verification
+
+| Bench | Tool | Result |
+|---|---|---|
+| ctrl_bench | Verilator, with the buffer's real-number model at its typical parameters | failures = 0; 104 fast and 10 low-power samples kept, 43 repeated; worst kept error 0.49 mV against a tolerance of 4 mV |
+| ctrl_reset | Icarus, on the RTL and on a yosys netlist of sky130_fd_sc_hd cells (90 cells, 961 um2) with the PDK's functional models | unknown_outputs = 0 on both |
+| ctrl_flow | the stock OpenROAD flow on sky130hd | route_violations = 0; setup slack 77.748 ns (slow), 79.045 ns (fast); hold slack 0.846 ns (slow), 0.099 ns (fast) |
+
+ctrl_bench checks every clock against these rules: `ready` low in the clock before `fast`
+changes, `fast` changing exactly one clock after `ready` falls or exactly at the end of a wait,
+each wait's exact length with the values read from the controller's parameters, `ready` falling
+at the first clock whose synchronised request differs from `fast`, and a request seen during a
+wait applied at its end. Its cases cover requests early and late in acquisitions, requests during
+the reset wait and during mode-change waits in both directions, the pulses of the table above in
+both directions, and rst_n asserted in a fast acquisition, in a mode-change wait, in the clock
+between the drop of `ready` and the change of `fast`, and for 30 ns. Sixty requests and pulses at
+random phases follow. A kept sample must lie within 4 mV of 2 vin, the typical function row's
+limit, with input steps of at most 0.2 V. A case that cannot finish ends the run with a non-zero
+exit.
+
+The planted fault (every mode-change wait one clock short) gives 153 failures in ctrl_bench.
+
+## Flow
+
+flow/ctrl_flow.sh runs the stock flow with CORNERS = slow fast (sky130_fd_sc_hd ss_100C_1v60 and
+ff_n40C_1v95, which bracket the product's supply and temperature range), a 100 ns clock with
+0.25 ns of uncertainty, a 5% derate on every delay, a hold margin of 0.1 ns for repair and 40%
+core utilisation. Slack is then taken from the routed database with the flow's extracted
+parasitics, at each corner. Both inputs are asynchronous and enter through synchronisers, so no
+path from them is timed. Both outputs are given 20 ns of the next clock period.
+
+The routed block holds 125 cells (1320 um2) and 30 taps on a die of 55.1 x 55.1 um. The flow
+takes about 100 s on two cores.
