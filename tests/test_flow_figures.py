@@ -10,17 +10,17 @@ FAILED = None
 
 # (route metrics, slack log, figures expected, or FAILED)
 CASES_TABLE = [
-    ("route_clean.json", "slack_slow_first.log", {"route_violations": 0, "setup_slack_ns": 1.5, "hold_slack_ns": 0.1}),
-    ("route_dirty.json", "slack_slow_first.log", {"route_violations": 5, "setup_slack_ns": 1.5, "hold_slack_ns": 0.1}),
-    ("route_clean.json", "slack_fast_first.log", {"route_violations": 0, "setup_slack_ns": -0.25, "hold_slack_ns": -0.02}),
-    ("route_no_antenna.json", "slack_slow_first.log", FAILED),
-    ("route_not_count.json", "slack_slow_first.log", FAILED),
-    ("route_garbled.json", "slack_slow_first.log", FAILED),
-    ("route_missing.json", "slack_slow_first.log", FAILED),
-    ("route_clean.json", "slack_one_corner.log", FAILED),
-    ("route_clean.json", "slack_twice.log", FAILED),
-    ("route_clean.json", "slack_no_paths.log", FAILED),
-    ("route_clean.json", "slack_garbled.log", FAILED),
+    ("route_clean.json", "slack_slow_first.txt", {"route_violations": 0, "setup_slack_ns": 1.5, "hold_slack_ns": 0.1}),
+    ("route_dirty.json", "slack_slow_first.txt", {"route_violations": 5, "setup_slack_ns": 1.5, "hold_slack_ns": 0.1}),
+    ("route_clean.json", "slack_fast_first.txt", {"route_violations": 0, "setup_slack_ns": -0.25, "hold_slack_ns": -0.02}),
+    ("route_no_antenna.json", "slack_slow_first.txt", FAILED),
+    ("route_not_count.json", "slack_slow_first.txt", FAILED),
+    ("route_garbled.json", "slack_slow_first.txt", FAILED),
+    ("route_missing.json", "slack_slow_first.txt", FAILED),
+    ("route_clean.json", "slack_one_corner.txt", FAILED),
+    ("route_clean.json", "slack_twice.txt", FAILED),
+    ("route_clean.json", "slack_no_paths.txt", FAILED),
+    ("route_clean.json", "slack_garbled.txt", FAILED),
 ]
 
 
