@@ -81,4 +81,4 @@ parasitics, at each corner. Both inputs are asynchronous and enter through synch
 path from them is timed. Both outputs are given 20 ns of the next clock period.
 
 The routed block holds 125 cells (1320 um2) and 30 taps on a die of 55.1 x 55.1 um. The flow
-takes about 100 s on two cores.
+takes about 100 s on two cores and 125 s on one.
