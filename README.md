@@ -46,7 +46,11 @@ the corners is given unless a corner is named.
 | Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | 26-39 mV, 2.6-3.6 us over the corners | | extracted core and divider |
 | Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 79.2 deg | open: low power, 14.3 uA, >= 83.3 deg | extracted core and divider |
 | Area of the drawn blocks | reported | core 10881 um2 | divider 5191 um2 | layout |
-| Model agreement, mode controller | | not built yet (signoff/pending) | | |
+| Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |
+| Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
+| Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |
+| Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.748 ns (slow), hold 0.099 ns (fast) | | stock flow |
+| Model agreement | | not built yet (signoff/pending) | | |
 
 The drawn blocks have their own configurations, signoff/bhima_core.toml and
 signoff/bhima_divider.toml, which run DRC (Magic), LVS (netgen) and extraction, and judge one row
@@ -62,6 +66,7 @@ crossings that the specification's ranges allow is in doc/crossings.md.
     make crossings  # the corner-closing run (outside CI, about an hour)
     make test       # the project's own tests alone
     make pending    # what stands open
+    make ctrl_bench ctrl_reset ctrl_flow   # the mode controller's testbench, reset test and stock flow
 
 `make check` draws the layout, runs the project's own tests, then `signoff run` whole on every
 configuration in signoff/ and prints signoff/pending. It needs:
@@ -71,6 +76,8 @@ configuration in signoff/ and prints signoff/pending. It needs:
   rows unmet it ends in SIGNOFF OPEN, and signoff/pending says what stands open and why.
 - ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT, and KLayout's Python module
   (`$PYTHON_EXE`, or the PyPI package klayout, which .ci/run installs when it is missing).
+- for the mode controller, Verilator 5, Icarus Verilog 13, Yosys with read_slang and
+  OpenROAD-flow-scripts under $FLOW_HOME.
 
 `.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-25 it took
 5.5 minutes on 8 cores, while other jobs shared the machine.
@@ -84,7 +91,9 @@ configuration in signoff/ and prints signoff/pending. It needs:
   benches/meas/ holds their measurements, included in the decks.
 - layout/: bhima_layout.py draws bhima_core and bhima_divider from the kit's layers;
   plot_layout.py makes the pictures.
-- rtl/: the mode controller bhima_ctrl.
+- rtl/: the mode controller bhima_ctrl (synthesisable SystemVerilog); doc/controller.md describes it.
+- benches/ctrl/: its Verilator testbench with the model and a SAR, its Icarus reset test and the
+  yosys script for the gate-level netlist; flow/: the stock-flow script and its constraints.
 - signoff/: bhima.limits.toml (the locked limits, copied unchanged), bhima.toml (every row of
   the specification, the project's own rows, benches and planted faults), bhima_core.toml and
   bhima_divider.toml (the drawn blocks), crossings/ (the corner-closing configuration), pending.
