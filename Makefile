@@ -6,13 +6,17 @@
 #   make pictures   the layout PNGs in doc/ (layout/plot_layout.py)
 #   make crossings  the corner-closing run (outside CI): each block's shortest benches at the crossings
 #   make test       the project's own tests only
+#   make model-linearity, make model-spectrum
+#                   long records from the real-number model (outside CI): the gain over the input
+#                   range in 0.1 mV steps, and the spectrum of a full-scale sine; PARAMS=FILE takes
+#                   the figures of a model bench run (its model_params.txt) in place of the tt defaults
 SHELL := /bin/bash
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_hot_1v7 fs_cold sf_hot sf_cold ss_cold_rclow ss_hot_rclow ff_hot_rchigh
 CROSSING_BENCHES := gain loop settle startup supply
 
-.PHONY: check signoff test tt layout pictures crossings pending clean
+.PHONY: check signoff test tt layout pictures crossings model-linearity model-spectrum pending clean
 
 check: test layout signoff
 
@@ -41,6 +45,9 @@ crossings: layout
 	    || echo "FAIL: $$bench did not run at $$corner (see $$log)"; \
 	  grep -E '^row' $$log; \
 	done; done | tee build/crossings/rows.txt
+
+model-linearity model-spectrum:
+	python3 model/records.py $(@:model-%=%) $(if $(PARAMS),--params $(PARAMS))
 
 pending:
 	@cat signoff/pending

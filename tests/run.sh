@@ -10,10 +10,18 @@ fail() { echo "FAIL: $*"; status=1; }
 echo "== measurements on known signals (tests/test_meas.py)"
 python3 tests/test_meas.py || fail "a measurement gave a wrong answer"
 
+echo "== model bench measurements on known signals (tests/test_model_fit.py)"
+python3 tests/test_model_fit.py || fail "a model bench measurement gave a wrong answer"
+
+echo "== real-number model against known answers and bad parameter files (tests/test_model.py)"
+python3 tests/test_model.py || fail "the model gave a wrong answer or ran on a bad parameter file"
+
 echo "== leaf wiring against bhima_buffer (tests/leaf_wiring.py)"
 bind="vdd=vdd vss=0 vin=vin vout=vout fast=fast"
 python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/loop.sp --split vout=xcore,xdiv $bind \
   || fail "benches/loop.sp is not wired as bhima_buffer"
+python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/model_loop.sp --split vout=xcore,xdiv $bind \
+  || fail "benches/model_loop.sp is not wired as bhima_buffer"
 python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/startup.sp $bind \
   || fail "benches/startup.sp is not wired as bhima_buffer"
 python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/gain.sp $bind \

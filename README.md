@@ -39,12 +39,14 @@ case over the corners unless a corner is named. The run's full table: build/sign
 | Mode change: largest output excursion and recovery to 0.4 mV (acquire bench) | (printed) | 105-117 mV, 2.9-4.4 us over the corners (tt: 107 mV, 3.1 us) | | schematic |
 | Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row, DR-1) | >= 50 mV | 166 mV (ff_hot) | 170 mV (ff_hot) | schematic |
 | Mode pin at vdd/2 / open (project rows, DR-6): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 81.1 deg | open: low power, 14.3 uA, >= 84.1 deg | schematic |
-| Model agreement, mode controller, layout, datasheet | | not built yet (signoff/pending) | | |
+| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 0.42% (tt) to 14.3% (ss_cold) | | model fitted on the extracted core and divider, `signoff sim` at each corner (2026-12-25) |
+| Mode controller, datasheet | | not built yet (signoff/pending) | | |
 
 ## Commands
 
     make tt       # the main job: the whole circuit into the SAR sampling network at the typical corner
     make check    # the tests, as CI runs them: signoff on every configuration, the pending list, own tests
+    make model-linearity model-spectrum   # long records from the real-number model (outside CI)
 
 `make check` needs the sign-off command `signoff` (installed on the project's machines; read
 `signoff help`), ngspice and the sky130A kit under $PDK_ROOT. `signoff run` prints one verdict as
@@ -57,9 +59,12 @@ in SIGNOFF OPEN, and signoff/pending says what stands open and why.
   bhima_core (the two stages), bhima_divider, and the analog top bhima_buffer.
 - benches/: plain ngspice decks, one per figure family (gain, settle, loop, supply, offset,
   startup, acquire); benches/meas/ holds their measurements, included in the decks.
+- model/: the real-number SystemVerilog model bhima_model, its Verilator testbench, and the
+  script of the long records; benches/model.py is the model bench (block runs, fit, model step).
 - signoff/: bhima.limits.toml (the locked limits, copied unchanged), bhima.toml (the
   configuration: cells, benches, the project's own rows, planted faults), pending.
 - tests/: the measurements on signals with known answers (tests/meas, test_meas.py), the leaf
-  wiring check (leaf_wiring.py, tests/cases), planted faults (tests/faults).
+  wiring check (leaf_wiring.py, tests/cases), the model bench's measurements and the model
+  itself against known answers (test_model_fit.py, test_model.py), planted faults (tests/faults).
 - docs/: design-notes.md (each design failure, its cause and fix), review.md (every review
   finding with the run that shows it).

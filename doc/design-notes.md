@@ -163,3 +163,31 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     5.2 us against 0.70 mV and 4.4 us). Debug runs of a signoff deck now set SPICE_USERINIT_DIR
     to signoff's folder; the run-folder figures in items 1-2 and 6 came from plain runs and are
     design estimates only.
+
+## Model (bhima_model and the model bench)
+
+31. **Feedback node fitted with all of C_fb to ground.** The first fit took R1, R2, Cf and C_fb
+    from the loop run alone (input held): Cf came out 0.34-0.50 pF depending on the band (the
+    drawn MIM is 0.59 pF), and the model's fast settling at tt was 0.468-0.566 us against the
+    transistors' 0.476 us (up to 19% apart) as the band moved (run folder, Python copy of the
+    model). In a step the input moves too, and the pair's tail node follows it, so part of the
+    pair's gate capacitance couples fb to vin, which a run with the input held reads as a
+    capacitance to ground. Fix: a third AC run drives the input with the loop closed, and the
+    fit solves fb's current balance over both runs for Cf, C_fb and Cx (the share of C_fb that
+    returns to vin): 0.42-0.48 us over the same bands, 0.478 us with the 0.3-10 MHz band that is
+    kept (model bench, tt).
+32. **Low-power feedback factor too flat to fit.** At ss_hot and ss_cold the three-term fit in
+    low power gave negative capacitances (ss_hot: Cf -0.26 pF, C_fb -0.36 pF), because the
+    low-power feedback factor stays within 1% of 0.5 up to 10 MHz and fixes C_fb/Cf alone. Fix:
+    Cf, a MIM that does not change with the mode, is taken from the fast-mode fit, and the
+    low-power fit finds C_fb and Cx (ss_hot: 0.47 and 0.046 pF).
+33. **Model settles faster than the transistors at the slow corners.** settle_err_pct is 11.0%
+    at ss_hot and 14.3% at ss_cold (the row allows 15%), against 0.4-2.7% at tt, ff_hot and
+    fs_hot, and the model is the faster one. At ss_cold fb lags vout/2 with a time constant of
+    about 0.3 us after the step (150 uV at 0.5 us after the input edge, 30 uV at 1 us), far slower
+    than the lumped divider's (Cf + C_fb) R1 R2/(R1 + R2) of 0.12 us, and vout carries that tail
+    (-0.31 mV at 0.5 us). The same time constant is seen on pbias, which the output step lifts by
+    3.6 mV through the load's gate-drain capacitance and which recovers through its 83 kOhm
+    filter (0.33 us). A fourth term in the fb fit, pbias's share of fb from the same AC runs,
+    gave -0.5 to -1.5 pF depending on the band and 0.71-0.95 us of model settling, so it was
+    not kept. Not mended: the margin at ss_cold is 0.7 points.
