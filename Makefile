@@ -7,13 +7,18 @@
 #   make crossings  the corner-closing run (outside CI): each block's shortest benches at the crossings
 #   make test       the project's own tests only
 #   make ctrl_bench ctrl_reset ctrl_flow   the mode controller's testbench, reset test and stock flow
+#   make model-linearity, make model-spectrum
+#                   long records from the real-number model (outside CI): the gain over the input
+#                   range in 0.1 mV steps, and the spectrum of a full-scale sine; PARAMS=FILE takes
+#                   the figures of a model bench run (its model_params.txt) in place of the tt defaults
 SHELL := /bin/bash
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_hot_1v7 fs_cold sf_hot sf_cold ss_cold_rclow ss_hot_rclow ff_hot_rchigh
 CROSSING_BENCHES := gain loop settle startup supply
 
-.PHONY: check signoff test tt layout pictures crossings pending clean ctrl_bench ctrl_reset ctrl_flow
+.PHONY: check signoff test tt layout pictures crossings model-linearity model-spectrum pending clean \
+	ctrl_bench ctrl_reset ctrl_flow
 
 check: test layout signoff
 
@@ -72,6 +77,9 @@ ctrl_reset:
 
 ctrl_flow:
 	bash flow/ctrl_flow.sh
+
+model-linearity model-spectrum:
+	python3 model/records.py $(@:model-%=%) $(if $(PARAMS),--params $(PARAMS))
 
 pending:
 	@cat signoff/pending

@@ -50,7 +50,7 @@ the corners is given unless a corner is named.
 | Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
 | Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |
 | Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.748 ns (slow), hold 0.099 ns (fast) | | stock flow |
-| Model agreement | | not built yet (signoff/pending) | | |
+| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 0.42% (tt) to 14.3% (ss_cold) | | model fitted on the extracted core and divider, `signoff sim` at each corner (2026-12-25) |
 
 The drawn blocks have their own configurations, signoff/bhima_core.toml and
 signoff/bhima_divider.toml, which run DRC (Magic), LVS (netgen) and extraction, and judge one row
@@ -67,6 +67,7 @@ crossings that the specification's ranges allow is in doc/crossings.md.
     make test       # the project's own tests alone
     make pending    # what stands open
     make ctrl_bench ctrl_reset ctrl_flow   # the mode controller's testbench, reset test and stock flow
+    make model-linearity model-spectrum   # long records from the real-number model (outside CI)
 
 `make check` draws the layout, runs the project's own tests, then `signoff run` whole on every
 configuration in signoff/ and prints signoff/pending. It needs:
@@ -91,6 +92,8 @@ configuration in signoff/ and prints signoff/pending. It needs:
   benches/meas/ holds their measurements, included in the decks.
 - layout/: bhima_layout.py draws bhima_core and bhima_divider from the kit's layers;
   plot_layout.py makes the pictures.
+- model/: the real-number SystemVerilog model bhima_model, its Verilator testbench, and the
+  script of the long records; benches/model.py is the model bench (block runs, fit, model step).
 - rtl/: the mode controller bhima_ctrl (synthesisable SystemVerilog); doc/controller.md describes it.
 - benches/ctrl/: its Verilator testbench with the model and a SAR, its Icarus reset test and the
   yosys script for the gate-level netlist; flow/: the stock-flow script and its constraints.
@@ -98,6 +101,7 @@ configuration in signoff/ and prints signoff/pending. It needs:
   the specification, the project's own rows, benches and planted faults), bhima_core.toml and
   bhima_divider.toml (the drawn blocks), crossings/ (the corner-closing configuration), pending.
 - tests/: the measurements on signals with known answers (tests/meas, test_meas.py), the leaf
-  wiring check (leaf_wiring.py, tests/cases), planted faults (tests/faults).
+  wiring check (leaf_wiring.py, tests/cases), the model bench's measurements and the model
+  itself against known answers (test_model_fit.py, test_model.py), planted faults (tests/faults).
 - doc/: design-notes.md (each design failure, its cause and fix), design_review.rst (every
   review finding with the run that shows it), crossings.md, and the layout pictures.
