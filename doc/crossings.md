@@ -61,3 +61,40 @@ exceeded at three crossings (stretch rows gate nothing).
 
 The pin rows give the same figures as the driven modes: at vdd/2 the receiver settles in fast
 mode, and an open pin in low power.
+
+## Run of 2026-12-25 on the extracted core and divider
+
+`make crossings` again, after the core was drawn and Cf re-centred (17.0 um), with the core and
+the divider simulated from their extracted layouts and the mode receiver and bias on their
+schematics. It took 17 minutes while other jobs shared the machine. Every row that the sign-off
+configuration judges was met at every crossing. The supply rows are printed for information (they
+are judged at tt alone), and the low-power stretch of 15 uA is exceeded at the same three
+crossings as before. At ss_hot_rclow the mode pin at vdd/2 selects low power (17.2 uA), which is a
+defined mode as the receiver intends.
+
+| Row | ff_hot_1v7 | fs_cold | sf_hot | sf_cold | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| gain_fast (V/V) | 1.99884 | 1.99876 | 1.99903 | 1.99904 | 1.99907 | 1.99899 | 1.99889 |
+| gain_lp | 1.99757 | 1.99749 | 1.99751 | 1.99749 | 1.99753 | 1.99753 | 1.99766 |
+| gain_fast_mismatch (3 sigma, low end) | 1.9965 | 1.9964 | 1.9967 | 1.9967 | 1.9967 | 1.9967 | 1.9966 |
+| gain_lp_mismatch (3 sigma, low end) | 1.9952 | 1.9951 | 1.9952 | 1.9951 | 1.9952 | 1.9952 | 1.9953 |
+| headroom_fast (mV) | 171.8 | 193.1 | 366.6 | 491.1 | 393.6 | 269.1 | 199.3 |
+| headroom_lp (mV) | 170.1 | 187.7 | 368.3 | 486.9 | 389.9 | 269.9 | 198.2 |
+| pm_fast (deg) | 78.7 | 84.0 | 81.4 | 83.6 | 80.9 | 78.5 | 84.7 |
+| pm_lp (deg) | 82.8 | 85.8 | 83.5 | 85.1 | 83.7 | 82.2 | 86.1 |
+| pm at vin = 0.2 and 0.6 V, fast (deg) | 78.1 | 83.3 | 80.7 | 82.8 | 80.1 | 77.8 | 84.1 |
+| pm at vin = 0.2 and 0.6 V, low power (deg) | 81.2 | 84.3 | 81.8 | 83.3 | 82.0 | 80.4 | 84.6 |
+| loop gain at vin = 0.2 and 0.6 V, fast (dB) | 62.2 | 62.9 | 64.6 | 64.6 | 65.0 | 64.4 | 63.1 |
+| loop gain at vin = 0.2 and 0.6 V, low power (dB) | 56.8 | 57.0 | 56.4 | 56.4 | 56.7 | 56.7 | 57.4 |
+| settle_fast (us) | 0.471 | 0.458 | 0.565 | 0.529 | 0.446 | 0.479 | 0.698 |
+| settle_lp (us) | 2.06 | 2.59 | 3.01 | 2.92 | 2.10 | 2.18 | 3.48 |
+| startup, worse mode (us) | 78.5 | 80.2 | 79.4 | 81.7 | 82.3 | 77.1 | 82.7 |
+| supply, fast (uA) | 100.4 | 87.1 | 80.6 | 80.8 | 95.4 | 95.1 | 79.0 |
+| supply, low power (uA) | 16.9 | 14.5 | 13.3 | 13.2 | 15.6 | 15.7 | 13.5 |
+| supply, pin at vdd/2 (uA) | 100.9 | 87.2 | 80.8 | 80.8 | 95.4 | 17.2 | 80.5 |
+| phase margin, pin at vdd/2 and open (deg) | 78.7 | 84.0 | 81.4 | 83.6 | 80.9 | 78.5 | 84.7 |
+
+The slowest fast-mode settling of all runs is still the passives-against-transistors crossing
+ff_hot_rchigh (0.698 us, limit 1 us), where Cf is high and C_fb low, so the lead overshoots and
+leaves a tail. It is inside the limit with 30% to spare, so it is kept as a recorded crossing
+rather than a sixth corner.
