@@ -4,6 +4,7 @@
 #   make tt         the main job: the whole circuit into the SAR sampling network at the typical corner
 #   make layout     draws bhima_core and bhima_divider into build/gds/
 #   make pictures   the layout PNGs in doc/ (layout/plot_layout.py)
+#   make plots      the datasheet's curves in doc/ from the last `signoff run signoff/bhima.toml`
 #   make crossings  the corner-closing run (outside CI): each block's shortest benches at the crossings
 #   make test       the project's own tests only
 #   make ctrl_bench ctrl_reset ctrl_flow   the mode controller's testbench, reset test and stock flow
@@ -17,7 +18,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_hot_1v7 fs_cold sf_hot sf_cold ss_cold_rclow ss_hot_rclow ff_hot_rchigh
 CROSSING_BENCHES := gain loop settle startup supply
 
-.PHONY: check signoff test tt layout pictures crossings model-linearity model-spectrum pending clean \
+.PHONY: check signoff test tt layout pictures plots crossings model-linearity model-spectrum pending clean \
 	ctrl_bench ctrl_reset ctrl_flow
 
 check: test layout signoff
@@ -37,6 +38,13 @@ layout:
 
 pictures: layout
 	$(PYTHON_EXE) layout/plot_layout.py
+
+# matplotlib goes into a virtual environment under build/, from PyPI.
+PLOT_ENV = build/plot-env
+plots:
+	@test -f build/signoff/bhima/report.json || { echo "FAIL: run signoff run signoff/bhima.toml first"; exit 1; }
+	test -x $(PLOT_ENV)/bin/python || { python3 -m venv $(PLOT_ENV) && $(PLOT_ENV)/bin/pip install --quiet matplotlib numpy; }
+	$(PLOT_ENV)/bin/python doc/plot_curves.py build/signoff/bhima doc
 
 # Each run's log stays in build/crossings/; a bench that fails to run is reported and the rest go on.
 crossings: layout

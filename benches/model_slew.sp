@@ -1,6 +1,4 @@
-* bhima-buffer model bench, slew run: vin steps 0.2 -> 0.6 -> 0.2 V through the sensor's 10 kOhm
-* with 5 ns edges, so vout swings 0.4 -> 1.2 -> 0.4 V into 2 pF, far beyond the input pair's linear
-* range. Writes slew.dat (time, vs, vout) for the slew-rate reader.
+* bhima-buffer model bench: slew of a 0.8 V output swing into 2 pF
 .param vdd=1.8 fast=1
 .param tstep=1u thold={fast ? 2u : 12u} tmax={fast ? 2n : 10n}
 .include ../cells/bhima_buffer.spice

@@ -63,7 +63,8 @@ crossings that the specification's ranges allow is in doc/crossings.md.
     make tt         # the main job: the whole circuit into the SAR sampling network at the typical corner
     make layout     # draws bhima_core and bhima_divider into build/gds/
     make pictures   # the layout pictures in doc/
-    make crossings  # the corner-closing run (outside CI, about an hour)
+    make plots      # the datasheet curves in doc/, from the last signoff run
+    make crossings  # the corner-closing run (outside CI, about 20 minutes)
     make test       # the project's own tests alone
     make pending    # what stands open
     make ctrl_bench ctrl_reset ctrl_flow   # the mode controller's testbench, reset test and stock flow
