@@ -77,8 +77,9 @@ Review of the plan
      - A single-pole model can't agree within 15% on 0.1% settling.
      - medium
      - A second pole from the loop run in the model; the settle bench at reltol = 1e-5.
-     - Settle deck options; the model_settle row.
-     - deck half shown; model not built yet
+     - Settle deck options; the model_settle row: 0.4% to 14.3% over the five corners
+       (model bench, each corner alone).
+     - shown
    * - DR-8
      - The offset budget used the wrong mirror coefficient and gm ratio.
      - high
@@ -139,15 +140,17 @@ Review of the controller and model plan
      - high
      - Every running wait ends before fast may change; a pending request is applied after it
        with its own wait.
-     - ctrl_bench, with requests in the reset and mode-change waits and short pulses.
-     - not built yet
+     - ctrl_bench, with requests in the reset and mode-change waits and short pulses: 0
+       failures; it caught a withdrawn request being dropped in the first RTL (design notes,
+       item 31).
+     - shown
    * - 3
      - The model has no feedback doublet, so it can't match fast settling within 15% at
        ss_hot.
      - medium
      - The model closes its loop through R1, R2, Cf and C_fb from the same corner's runs.
-     - model_settle.
-     - not built yet
+     - model_settle: 0.4% to 14.3% over the five corners.
+     - shown
 
 Review of the first landing
 ---------------------------
@@ -230,8 +233,9 @@ Review of the layout, model and controller plan
      - high
      - C_fb/Cf read from the feedback factor v(fb)/v(vout) of the extracted leaves at each
        corner and mode.
-     - The loop bench's cfb_cf; the model takes the same reading.
-     - loop half shown; model not built yet
+     - The loop bench's cfb_cf; the model bench fits R1, R2, Cf, C_fb and the share of C_fb
+       that returns to vin at each corner and mode (design notes, items 33 and 34).
+     - shown
    * - R-9
      - A characterised width extracts under its own device name, which netgen does not equate
        with the generic one.

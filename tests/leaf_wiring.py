@@ -1,22 +1,4 @@
 #!/usr/bin/env python3
-"""Compare the leaf wiring of a bench deck with the analog top bhima_buffer (DR-2).
-
-The loop bench (and the start-up bench) cannot instantiate bhima_buffer, since they must break
-the loop or meter one block's supply; they instantiate the leaves instead. This check reads the
-instances of bhima_buffer and of the deck, joins the nets that the deck's zero-volt probes join
-(voltage sources named Vprobe* or Vmeter* with a dc value of 0), maps the top's ports onto the
-deck's nets by the given port binding, and requires every leaf instance of the top to appear in
-the deck under the same name, of the same cell, on the same nets (internal nets may have other
-names, but the renaming must be one-to-one). Exit status 0 when they agree, 1 otherwise; any
-file that cannot be read, or a deck with no leaf instance, is a failure.
-
-With --split NET=INST1,INST2 (the loop bench: --split vout=xcore,xdiv) the check also requires the
-probe to stand between those two instances: their terminals on that net of bhima_buffer must be on
-different nets of the deck, joined only through a probe. A probe elsewhere (for instance between
-the divider's node and the load, which leaves the core-divider loop closed) fails.
-
-usage: leaf_wiring.py TOP_SPICE DECK [--split NET=INST1,INST2] PORT=NET [PORT=NET ...]
-"""
 import re
 import sys
 

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# The project's own tests (what signoff does not check): the benches' measurements on signals
-# with known answers, and the leaf wiring of the decks that instantiate the leaves themselves.
-# A case listed in tests/misses is a known miss: it is run and printed, and does not fail the run.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 status=0
@@ -55,6 +52,7 @@ else
 fi
 rm -rf "$case_dir"
 
+# A case listed in tests/misses is run and printed, and does not fail the run.
 echo "== known misses (tests/misses)"
 grep -Ev '^\s*(#|$)' tests/misses || echo "none"
 [ $status -eq 0 ] && echo "all own tests pass" || echo "own tests FAILED"

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs `signoff run` whole on each configuration given, prints the pending list, and fails when
-# any verdict is SIGNOFF FAIL or SIGNOFF ERROR (or when a run prints no verdict at all).
 set -uo pipefail
 status=0
 if [ $# -eq 0 ]; then

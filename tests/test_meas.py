@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Tests of the benches' own measurements (benches/meas/*.inc) on signals with known answers.
-
-Each deck in tests/meas/ feeds one measurement a known signal (ideal sources there are test
-fixtures, never part of a bench). The answers are worked out here from the signal, tight enough
-to catch a factor of 2, a swapped edge or sign; where a measurement picks a worst, both orders are
-tried; a garbled or missing input must give no value. Exit status: 0 when every case gives its
-answer, 1 otherwise.
-"""
 import cmath
 import math
 import os
