@@ -3,6 +3,7 @@
 #                   on every configuration in signoff/ and the pending list
 #   make tt         the main job: the whole circuit into the SAR sampling network at the typical corner
 #   make layout     draws bhima_core and bhima_divider into build/gds/
+#   make cosim      builds the acquire testbench's d_cosim library (bhima_ctrl and the SAR sequencer)
 #   make pictures   the layout PNGs in doc/ (layout/plot_layout.py)
 #   make crossings  the corner-closing run (outside CI): each block's shortest benches at the crossings
 #   make test       the project's own tests only
@@ -12,22 +13,29 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ff_hot_1v7 fs_cold sf_hot sf_cold ss_cold_rclow ss_hot_rclow ff_hot_rchigh
 CROSSING_BENCHES := gain loop settle startup supply
 
-.PHONY: check signoff test tt layout pictures crossings pending clean
+.PHONY: check signoff test tt layout cosim pictures crossings pending clean
 
-check: test layout signoff
+check: test layout cosim signoff
 
-signoff: layout
+signoff: layout cosim
 	@bash tests/signoff_all.sh $(CONFIGS)
 
 test:
 	@bash tests/run.sh
 
-tt: layout
+tt: layout cosim
 	signoff sim signoff/bhima.toml acquire --corner tt
 
 layout:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/bhima_layout.py
+
+cosim: build/cosim/acquire_sar.vvp
+
+# The RTL has no timescale of its own and takes the testbench's (d_cosim needs one).
+build/cosim/acquire_sar.vvp: benches/acquire_sar.sv rtl/bhima_ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -s acquire_sar -o $@ $^
 
 pictures: layout
 	$(PYTHON_EXE) layout/plot_layout.py

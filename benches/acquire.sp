@@ -1,127 +1,229 @@
-* bhima-buffer acquire bench: the whole circuit drives a SAR sampling network (kit transmission-gate
-* switch, 2 pF cap_mim_m3_1, reset to 0.8 V through a kit switch between samples) while vin steps over
-* 0.2..0.6 V and the mode goes fast -> low power -> fast, each change after a long stay at an output
-* extreme (DR-4). Acquisition 1 us in fast mode, 8 us in low power, after a 1.2 us conversion during
-* which the sampling capacitor is reset. Prints:
-*   err_mv       worst |v(csamp) - 2 vin| at the end of the 10 acquisitions
-*   peak_mv      largest excursion of vout from its settled value after either mode change
-*   recovery_us  longest time from a mode change until vout stays within 0.4 mV of its settled value
-* Timeline (us): 0-2 idle at vin 0.4 (fast); fast samples start at 2, 4.2, 6.4, 8.6 (vin 0.2, 0.6,
-* 0.45, 0.3); vin 0.6 (vout 1.2 V) from 10.8; fast -> low power at 30; low-power samples start at 60,
-* 69.2, 78.4 (vin 0.25, 0.55, 0.2); vin 0.2 (vout 0.4 V) from 87.6; low power -> fast at 120; fast
-* samples start at 130, 132.2, 134.4 (vin 0.6, 0.2, 0.4); end at 137.
-* Each cycle: vin changes at its start; reset closes from +0.2 to +1.0 us; the sample switch closes
-* from +1.2 us for the acquisition time; the sample is read as the switch starts to open.
+* bhima-buffer acquire testbench: the whole circuit into a SAR sampling network, its mode pin driven by bhima_ctrl
 .param vdd=1.8
 .include ../cells/bhima_buffer.spice
 Vdd vdd 0 {vdd}
-* mode pin: a logic driver through 1 kOhm with 2 ns edges
-Vfast fsrc 0 PWL(0 {vdd} 30u {vdd} 30.002u 0 120u 0 120.002u {vdd})
-Rfast fsrc fast 1k
-* sensor: 10 kOhm source, 5 ns edges
-Vin vs 0 PWL(0 0.4 2u 0.4 2.005u 0.2 4.2u 0.2 4.205u 0.6 6.4u 0.6 6.405u 0.45 8.6u 0.45 8.605u 0.3
-+ 10.8u 0.3 10.805u 0.6 60u 0.6 60.005u 0.25 69.2u 0.25 69.205u 0.55 78.4u 0.55 78.405u 0.2
-+ 130u 0.2 130.005u 0.6 132.2u 0.6 132.205u 0.2 134.4u 0.2 134.405u 0.4)
-Rs vs vin 10k
+
+* ---- SAR clock, 10 MHz, and power-on reset, released between clock edges
+Vclk clk_s 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+Rclk clk_s clk 200
+Cclk clk 0 20f
+Vrst rst_s 0 PWL(0 0 330n 0 331n {vdd})
+Rrst rst_s rst_n 200
+Crst rst_n 0 5f
+
+* ---- bhima_ctrl and the SAR sequencer (benches/acquire_sar.sv, built by make cosim)
+* Vectors are listed most significant bit first.
+aclock [clk rst_n] [clk_d rst_d] receiver
+.model receiver adc_bridge(in_low=0.9 in_high=0.9)
+asar [clk_d rst_d] [fast_n_d ready_d valid_d phs_d phsb_d phr_d sel3_d sel2_d sel1_d sel0_d
++ selb3_d selb2_d selb1_d selb0_d] null sar
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/acquire_sar.vvp"]
+adrive [fast_n_d phs_d phsb_d phr_d sel3_d sel2_d sel1_d sel0_d selb3_d selb2_d selb1_d selb0_d]
++ [fast_n_s phs_s phsb_s phr_s sel3_s sel2_s sel1_s sel0_s selb3_s selb2_s selb1_s selb0_s] driver
+amonitor [ready_d valid_d] [ready valid] driver
+.model driver dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+* ---- mode pin: the controller's output inverter, a kit cell at transistor level
+* The sequencer puts fast out inverted, so the pin follows the controller's fast.
+Rfast_n fast_n_s fast_n 200
+XINV fast_n 0 0 vdd vdd fast sky130_fd_sc_hd__inv_1
+
+* ---- sensor channels, 10 kOhm each, through the SAR's input multiplexer (kit transmission gates)
+Vs0 vs0 0 0.2
+Vs1 vs1 0 0.3
+Vs2 vs2 0 0.45
+Vs3 vs3 0 0.6
+Rs0 vs0 vc0 10k
+Rs1 vs1 vc1 10k
+Rs2 vs2 vc2 10k
+Rs3 vs3 vc3 10k
+Rsel0 sel0_s sel0 200
+Rsel1 sel1_s sel1 200
+Rsel2 sel2_s sel2 200
+Rsel3 sel3_s sel3 200
+Rselb0 selb0_s selb0 200
+Rselb1 selb1_s selb1 200
+Rselb2 selb2_s selb2 200
+Rselb3 selb3_s selb3 200
+XMN0 vc0 sel0 vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP0 vc0 selb0 vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 vc1 sel1 vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 vc1 selb1 vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 vc2 sel2 vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 vc2 selb2 vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3 vc3 sel3 vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3 vc3 selb3 vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 XBUF vdd 0 vin vout fast bhima_buffer
-* --- SAR sampling network
-* sample switch: transmission gate (kit nfet w=4, pfet w=8, l=0.15; ~0.4 kOhm), phs / phsb
+
+* ---- SAR sampling network
+* sample switch: transmission gate (kit nfet w=4, pfet w=8, l=0.15; ~0.4 kOhm)
+Rphs phs_s phs 200
+Rphsb phsb_s phsb 200
 XSN vout phs csamp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSP vout phsb csamp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sampling capacitor 2 pF: cap_mim_m3_1 31.5 x 31.5 um, bottom plate to ground
 XCS csamp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* reset switch to the SAR's 0.8 V reference (kit nfet w=4 l=0.15)
+* reset switch to the SAR's 0.8 V reference
+Rphr phr_s phr 200
 XRN csamp phr vref 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vref vref 0 0.8
-* clock phases from the SAR's logic: 1 ns edges through 200 ohm
-Vphs phs_s 0 PWL(0 0
-+ 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0
-+ 5.4u 0 5.401u {vdd} 6.4u {vdd} 6.401u 0
-+ 7.6u 0 7.601u {vdd} 8.6u {vdd} 8.601u 0
-+ 9.8u 0 9.801u {vdd} 10.8u {vdd} 10.801u 0
-+ 61.2u 0 61.201u {vdd} 69.2u {vdd} 69.201u 0
-+ 70.4u 0 70.401u {vdd} 78.4u {vdd} 78.401u 0
-+ 79.6u 0 79.601u {vdd} 87.6u {vdd} 87.601u 0
-+ 131.2u 0 131.201u {vdd} 132.2u {vdd} 132.201u 0
-+ 133.4u 0 133.401u {vdd} 134.4u {vdd} 134.401u 0
-+ 135.6u 0 135.601u {vdd} 136.6u {vdd} 136.601u 0)
-Rphs phs_s phs 200
-Vphsb phsb_s 0 PWL(0 {vdd}
-+ 3.2u {vdd} 3.201u 0 4.2u 0 4.201u {vdd}
-+ 5.4u {vdd} 5.401u 0 6.4u 0 6.401u {vdd}
-+ 7.6u {vdd} 7.601u 0 8.6u 0 8.601u {vdd}
-+ 9.8u {vdd} 9.801u 0 10.8u 0 10.801u {vdd}
-+ 61.2u {vdd} 61.201u 0 69.2u 0 69.201u {vdd}
-+ 70.4u {vdd} 70.401u 0 78.4u 0 78.401u {vdd}
-+ 79.6u {vdd} 79.601u 0 87.6u 0 87.601u {vdd}
-+ 131.2u {vdd} 131.201u 0 132.2u 0 132.201u {vdd}
-+ 133.4u {vdd} 133.401u 0 134.4u 0 134.401u {vdd}
-+ 135.6u {vdd} 135.601u 0 136.6u 0 136.601u {vdd})
-Rphsb phsb_s phsb 200
-* reset: closed while idle, open during acquisition (opens 0.2 us before each acquisition)
-Vphr phr_s 0 PWL(0 {vdd}
-+ 3.0u {vdd} 3.001u 0 4.4u 0 4.401u {vdd}
-+ 5.2u {vdd} 5.201u 0 6.6u 0 6.601u {vdd}
-+ 7.4u {vdd} 7.401u 0 8.8u 0 8.801u {vdd}
-+ 9.6u {vdd} 9.601u 0 11.0u 0 11.001u {vdd}
-+ 61.0u {vdd} 61.001u 0 69.4u 0 69.401u {vdd}
-+ 70.2u {vdd} 70.201u 0 78.6u 0 78.601u {vdd}
-+ 79.4u {vdd} 79.401u 0 87.8u 0 87.801u {vdd}
-+ 131.0u {vdd} 131.001u 0 132.4u 0 132.401u {vdd}
-+ 133.2u {vdd} 133.201u 0 134.6u 0 134.601u {vdd}
-+ 135.4u {vdd} 135.401u 0 136.8u 0 136.801u {vdd})
-Rphr phr_s phr 200
-.tran 5n 137u 0 5n
+
+.tran 10n 430u 0 10n
 .control
 set num_threads=1
-save v(vout) v(csamp) v(vs) v(fast)
+save v(vdd) v(vout) v(csamp) v(fast) v(phs) v(ready) v(valid) v(sel0) v(sel1) v(sel2) v(sel3)
++ v(vs0) v(vs1) v(vs2) v(vs3)
 run
-* --- end-of-acquisition errors (the sample is read as the switch starts to open)
-let smp = v(csamp)
-let want = 2*v(vs)
-set samples = ( 4.2u 6.4u 8.6u 10.8u 69.2u 78.4u 87.6u 132.2u 134.4u 136.6u )
-.include meas/samperr.inc
-* --- mode changes: fast -> low power at 30 us (vout at 1.2 V), low power -> fast at 120 us (0.4 V)
-let sig = v(vout)
-let band = 0.4m
-let t0 = 30u
-let tset0 = 55u
-let twin = 60u
-.include meas/recovery.inc
-let vset1 = vset
-let p1 = peak
-let r1 = rec
-let t0 = 120u
-let tset0 = 125u
-let twin = 130u
-.include meas/recovery.inc
-let vset2 = vset
-let p2 = peak
-let r2 = rec
-let peakmv = 1000*p1
-if p2 > p1
-  let peakmv = 1000*p2
-end
-let recus = 1e6*r1
-if r2 > r1
-  let recus = 1e6*r2
-end
-* working circuit: vout settles near 1.2 V and 0.4 V before the changes, and all 10 samples were
-* read, else no value
-if nsamp = 10
-  if abs(vset1 - 1.2) < 0.02
-    if abs(vset2 - 0.4) < 0.02
-      echo "err_mv = $&errmax"
-      echo "peak_mv = $&peakmv"
-      echo "recovery_us = $&recus"
+
+* ---- acquisitions: each read just before its sample switch opens; kept if valid is high after it
+* The program in acquire_sar.sv gives 19 acquisitions after reset, 3 of them repeated. By the 90%
+* point of phs's fall the gate has already coupled up to 0.5 mV into csamp, so the sample is read
+* ahead of it, where csamp is flat.
+let half = 0.5*v(vdd)[0]
+let opening = 0.9*v(vdd)[0]
+let sig = v(phs)
+let lim = opening
+let tfrom = 1u
+.include meas/edges.inc
+let nacq = falls
+let kept = 0
+let repeated = 0
+set samples = ( )
+if nacq = 19
+  let acquisition = 1
+  while acquisition <= nacq
+    meas tran topen when v(phs)=$&opening fall=$&acquisition td=1u
+    let tsample = topen - 1n
+    let tread = topen + 50n
+    meas tran validk find v(valid) at=$&tread
+    if validk > half
+      set samples = ( $samples $&tsample )
+      let kept = kept + 1
     else
-      echo "err_mv = no_value (vout $&vset2 V, not near 0.4 V, before the change to fast)"
+      let repeated = repeated + 1
+    end
+    let acquisition = acquisition + 1
+  end
+end
+let smp = v(csamp)
+let want = 2*(v(vs0)*(v(sel0) gt half) + v(vs1)*(v(sel1) gt half) + v(vs2)*(v(sel2) gt half) + v(vs3)*(v(sel3) gt half))
+let errmax = 0
+let nsamp = 0
+if kept > 0
+  .include meas/samperr.inc
+end
+
+* ---- mode changes: 3 to fast (after the reset wait, early, late) and 2 to low power (early, late)
+* Each is measured from the pin's edge until the next acquisition closes its switch; vout's settled
+* value is its mean from ready to that acquisition, which samples the same channel as before the change.
+let sig = v(fast)
+let lim = half
+.include meas/edges.inc
+let nfast = rises
+let nlp = falls
+let band = 0.4m
+let peak_to_fast = 0
+let peak_to_lp = 0
+let recovery_to_fast = 0
+let recovery_to_lp = 0
+let vset_fast_worst = 0.4
+let vset_lp_worst = 1.2
+if nfast = 3
+  if nlp = 2
+    let change = 1
+    while change <= 5
+      if change <= 3
+        meas tran tchange when v(fast)=$&half rise=$&change td=1u
+      else
+        let edge = change - 3
+        meas tran tchange when v(fast)=$&half fall=$&edge td=1u
+      end
+      meas tran tready when v(ready)=$&half rise=1 td=$&tchange
+      meas tran tclose when v(phs)=$&half rise=1 td=$&tready
+      let sig = v(vout)
+      let t0 = tchange
+      let tset0 = tready
+      let twin = tclose - 20n
+      .include meas/recovery.inc
+      let peakmv = 1000*peak
+      let recus = 1e6*rec
+      let atus = 1e6*tchange
+      let waitus = 1e6*(tready - tchange)
+      if change <= 3
+        echo "change $&change to fast at $&atus us: peak $&peakmv mV, recovery $&recus us, ready after $&waitus us, vout $&vset V"
+        if peak > peak_to_fast
+          let peak_to_fast = peak
+        end
+        if rec > recovery_to_fast
+          let recovery_to_fast = rec
+        end
+        if abs(vset - 0.4) > abs(vset_fast_worst - 0.4)
+          let vset_fast_worst = vset
+        end
+      else
+        echo "change $&change to low power at $&atus us: peak $&peakmv mV, recovery $&recus us, ready after $&waitus us, vout $&vset V"
+        if peak > peak_to_lp
+          let peak_to_lp = peak
+        end
+        if rec > recovery_to_lp
+          let recovery_to_lp = rec
+        end
+        if abs(vset - 1.2) > abs(vset_lp_worst - 1.2)
+          let vset_lp_worst = vset
+        end
+      end
+      let change = change + 1
+    end
+  end
+end
+let peak_to_fast_mv = 1000*peak_to_fast
+let peak_to_lp_mv = 1000*peak_to_lp
+let recovery_to_fast_us = 1e6*recovery_to_fast
+let recovery_to_lp_us = 1e6*recovery_to_lp
+let peakmv = peak_to_fast_mv
+if peak_to_lp_mv > peakmv
+  let peakmv = peak_to_lp_mv
+end
+let recus = recovery_to_fast_us
+if recovery_to_lp_us > recus
+  let recus = recovery_to_lp_us
+end
+
+* ---- working circuit: every acquisition and mode change seen, vout near 0.4 V before each change to
+* fast and near 1.2 V before each change to low power, else no value
+if nacq = 19
+  if kept = 16
+    if nfast = 3
+      if nlp = 2
+        if abs(vset_fast_worst - 0.4) < 0.02
+          if abs(vset_lp_worst - 1.2) < 0.02
+            echo "err_mv = $&errmax"
+            echo "kept = $&kept"
+            echo "repeated = $&repeated"
+            echo "peak_mv = $&peakmv"
+            echo "recovery_us = $&recus"
+            echo "peak_to_fast_mv = $&peak_to_fast_mv"
+            echo "recovery_to_fast_us = $&recovery_to_fast_us"
+            echo "peak_to_lp_mv = $&peak_to_lp_mv"
+            echo "recovery_to_lp_us = $&recovery_to_lp_us"
+          else
+            echo "err_mv = no_value (vout $&vset_lp_worst V, not near 1.2 V, at a change to low power)"
+          end
+        else
+          echo "err_mv = no_value (vout $&vset_fast_worst V, not near 0.4 V, at a change to fast)"
+        end
+      else
+        echo "err_mv = no_value ($&nlp changes to low power, not 2)"
+      end
+    else
+      echo "err_mv = no_value ($&nfast changes to fast, not 3)"
     end
   else
-    echo "err_mv = no_value (vout $&vset1 V, not near 1.2 V, after the change to low power)"
+    echo "err_mv = no_value ($&kept samples kept and $&repeated repeated, not 16 and 3)"
   end
 else
-  echo "err_mv = no_value (only $&nsamp samples were read)"
+  echo "err_mv = no_value ($&nacq acquisitions, not 19)"
 end
 .endc
 .end

@@ -74,6 +74,7 @@ CASES = {
     "betafit_lead.sp": {"cfb_cf": (1.2, 0.005)},
     "betafit_lag.sp": {"cfb_cf": (0.8, 0.005)},
     "betafit_noband.sp": {"cfb_cf": NO_VALUE},
+    "edges_pulse.sp": {"rises": (7, 0), "falls": (8, 0)},
 }
 
 

@@ -4,19 +4,10 @@
 *      window; samples outside it are not looked at).
 * Out: tlast (time of the last sample in the window with dev > lim), found (1 if one was seen,
 *      else 0 and tlast = tfrom).
+* Vector operations, not a loop over the samples: a loop takes minutes on a run of 10^5 points.
+let le_out = (dev gt lim)*(time ge tfrom)*(time le tto)
+let found = vecmax(le_out)
 let tlast = tfrom
-let found = 0
-let k = length(dev) - 1
-while k >= 0
-  if time[k] < tfrom
-    break
-  end
-  if time[k] <= tto
-    if dev[k] > lim
-      let tlast = time[k]
-      let found = 1
-      break
-    end
-  end
-  let k = k - 1
+if found > 0
+  let tlast = vecmax(time*le_out)
 end

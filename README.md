@@ -35,8 +35,8 @@ case over the corners unless a corner is named. The run's full table: build/sign
 | Supply current, typical | <= 140 uA / <= 25 uA | 86.1 uA | 14.3 uA (stretch 15 met) | schematic |
 | Input offset sigma, 30 fixed-seed samples, typical | <= 1.5 mV | 1.07 mV | 1.12 mV (stretch 1.0 missed) | schematic |
 | Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 77-83 us | 76-79 us | schematic |
-| Whole circuit into the SAR sampling network, worst error, through fast -> low power -> fast | <= 4 mV (tt), <= 10 mV | 0.73 mV at tt, 1.01 mV at worst (ss_cold) | | schematic |
-| Mode change: largest output excursion and recovery to 0.4 mV (acquire bench) | (printed) | 105-117 mV, 2.9-4.4 us over the corners (tt: 107 mV, 3.1 us) | | schematic |
+| Whole circuit into the SAR sampling network, mode pin from bhima_ctrl, worst error over 16 kept samples (3 repeated) | <= 4 mV (tt), <= 10 mV | 0.60 mV at tt, 1.46 mV at worst (fs_hot) | | extracted core and divider, `signoff sim` |
+| Mode change: largest output excursion and recovery to 0.4 mV (acquire bench) | (printed) | to fast: 24.7-34.5 mV, 0.92-1.21 us | to low power: 24.0-41.6 mV, 2.60-3.67 us | extracted core and divider, `signoff sim` |
 | Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row, DR-1) | >= 50 mV | 166 mV (ff_hot) | 170 mV (ff_hot) | schematic |
 | Mode pin at vdd/2 / open (project rows, DR-6): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 81.1 deg | open: low power, 14.3 uA, >= 84.1 deg | schematic |
 | Model agreement, mode controller, layout, datasheet | | not built yet (signoff/pending) | | |
@@ -45,18 +45,21 @@ case over the corners unless a corner is named. The run's full table: build/sign
 
     make tt       # the main job: the whole circuit into the SAR sampling network at the typical corner
     make check    # the tests, as CI runs them: signoff on every configuration, the pending list, own tests
+    make cosim    # the acquire bench's d_cosim library: bhima_ctrl and the SAR sequencer, from source
 
 `make check` needs the sign-off command `signoff` (installed on the project's machines; read
-`signoff help`), ngspice and the sky130A kit under $PDK_ROOT. `signoff run` prints one verdict as
-its last line; only **SIGNOFF PASS** is signed off. While parts are unbuilt or rows unmet it ends
-in SIGNOFF OPEN, and signoff/pending says what stands open and why.
+`signoff help`), ngspice with its Icarus Verilog bridge (ivlng), Icarus Verilog 13 and the sky130A
+kit under $PDK_ROOT. `make check` and `make tt` build the d_cosim library first. `signoff run`
+prints one verdict as its last line; only **SIGNOFF PASS** is signed off. While parts are unbuilt
+or rows unmet it ends in SIGNOFF OPEN, and signoff/pending says what stands open and why.
 
 ## Layout of the project
 
 - cells/: one block a file: bhima_mode, bhima_bias, bhima_input_stage, bhima_second_stage,
   bhima_core (the two stages), bhima_divider, and the analog top bhima_buffer.
 - benches/: plain ngspice decks, one per figure family (gain, settle, loop, supply, offset,
-  startup, acquire); benches/meas/ holds their measurements, included in the decks.
+  startup, acquire); benches/meas/ holds their measurements, included in the decks. The acquire
+  deck runs bhima_ctrl (rtl/) and the SAR sequencer (benches/acquire_sar.sv) in d_cosim.
 - signoff/: bhima.limits.toml (the locked limits, copied unchanged), bhima.toml (the
   configuration: cells, benches, the project's own rows, planted faults), pending.
 - tests/: the measurements on signals with known answers (tests/meas, test_meas.py), the leaf

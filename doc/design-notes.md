@@ -163,3 +163,38 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     5.2 us against 0.70 mV and 4.4 us). Debug runs of a signoff deck now set SPICE_USERINIT_DIR
     to signoff's folder; the run-folder figures in items 1-2 and 6 came from plain runs and are
     design estimates only.
+31. **A voided acquisition ran on into the wait.** The first SAR sequencer of the acquire bench
+    let an acquisition that had lost `ready` run to its end. After an early change to fast inside
+    an 8 us acquisition, its switch opened 1.4 us after `ready` had risen again (Icarus run of the
+    sequencer alone), inside the window where vout's settled value is read, and the repeat started
+    later than `ready` allowed. Fix: the SAR opens the sample switch on the first clock at which it
+    sees `ready` low, and repeats the step.
+32. **Measurement loop slower than the run.** With the controller in it, the acquire run has about
+    2 x 10^5 points, because every edge of the 10 MHz clock cuts the time step. The last-exit
+    search (lastexit.inc) walked them one by one in ngspice's control language, which took about
+    2 of the 11.5 minutes at tt. Fix: vector operations with the same definition. Every
+    measurement test gives its known answer, and the control block takes about a second.
+33. **Time step set by the clock.** The transient took 527 s at tt with a 5 ns step limit, 409 s
+    at 10 ns and 397 s at 20 ns, because the clock's edges, not the limit, set most steps. From 5
+    to 10 ns err_mv moved by 0.02 mV (0.825 to 0.843 mV) and recovery by less than 0.01 us, so
+    the deck uses 10 ns. reltol 1e-4 gave 0.837 mV and the same recoveries within 0.01 us at tt, at 1.4x
+    the time, so the default stays. The 220 us reset wait is about half of the run.
+35. **Sample read on the switch's edge.** The acquire bench first read each sample where phs
+    crosses 90% of vdd on its fall. By then the gate has coupled up to 0.5 mV into the 2 pF, and
+    ngspice interpolates it between uneven time points: the same sample (0.2 V channel, first
+    after a change to fast, ff_hot) read -0.14 mV in one place of the run and -0.63 mV in two
+    others, where 1 ns earlier all three read +0.415 mV. Fix: each sample is read 1 ns before that
+    crossing, where csamp is flat (5 ns earlier gives the same values within 0.01 mV).
+
+## Mode controller (bhima_ctrl)
+
+34. **Placeholder waits.** The mode-change waits stood at 60 clocks (to fast) and 120 clocks (to
+    low power), set before any run. With those, the acquire bench (controller in d_cosim, extracted
+    core and divider) gave a recovery to 0.4 mV of 0.92-1.18 us after a change to fast and
+    2.60-3.61 us after a change to low power over the five corners, and 0.68-1.23 us and
+    2.10-3.53 us at the seven crossings. In each direction the early, late and after-reset
+    changes agree within 0.01 us. Fix: each wait is the longest recovery in its direction plus
+    50%, in whole clocks: TO_FAST_WAIT = 19 (1.9 us, against 1.23 us at ff_hot_rchigh) and
+    TO_LP_WAIT = 55 (5.5 us, against 3.61 us at ss_hot). With them the bench gives err_mv
+    0.57-1.46 mV over the five corners (after item 35) and recoveries of at most 1.21 us and
+    3.67 us, now read in the shorter windows that the waits leave.
