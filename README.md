@@ -62,6 +62,7 @@ crossings that the specification's ranges allow is in doc/crossings.md.
     make check      # the project's test command, as CI runs it
     make tt         # the main job: the whole circuit into the SAR sampling network at the typical corner
     make layout     # draws bhima_core and bhima_divider into build/gds/
+    make cosim      # builds the acquire bench's d_cosim library (bhima_ctrl and the SAR sequencer)
     make pictures   # the layout pictures in doc/
     make plots      # the datasheet curves in doc/, from the last signoff run
     make crossings  # the corner-closing run (outside CI, about 20 minutes)
