@@ -1,9 +1,10 @@
-* bhima-buffer acquire testbench: the whole circuit into a SAR sampling network, its mode pin driven by bhima_ctrl
+* bhima-buffer into a SAR sampling network under bhima_ctrl
 .param vdd=1.8
 .include ../cells/bhima_buffer.spice
 Vdd vdd 0 {vdd}
 
-* ---- SAR clock, 10 MHz, and power-on reset, released between clock edges
+* SAR CLOCK (10 MHZ) AND POWER-ON RESET
+* The reset is released between clock edges.
 Vclk clk_s 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clk_s clk 200
 Cclk clk 0 20f
@@ -11,7 +12,8 @@ Vrst rst_s 0 PWL(0 0 330n 0 331n {vdd})
 Rrst rst_s rst_n 200
 Crst rst_n 0 5f
 
-* ---- bhima_ctrl and the SAR sequencer (benches/acquire_sar.sv, built by make cosim)
+* BHIMA_CTRL AND THE SAR SEQUENCER
+* Built by make cosim from benches/acquire_sar.sv.
 * Vectors are listed most significant bit first.
 aclock [clk rst_n] [clk_d rst_d] receiver
 .model receiver adc_bridge(in_low=0.9 in_high=0.9)
@@ -23,12 +25,14 @@ adrive [fast_n_d phs_d phsb_d phr_d sel3_d sel2_d sel1_d sel0_d selb3_d selb2_d 
 amonitor [ready_d valid_d] [ready valid] driver
 .model driver dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
-* ---- mode pin: the controller's output inverter, a kit cell at transistor level
+* MODE PIN
+* The controller's output inverter is a kit cell at transistor level.
 * The sequencer puts fast out inverted, so the pin follows the controller's fast.
 Rfast_n fast_n_s fast_n 200
 XINV fast_n 0 0 vdd vdd fast sky130_fd_sc_hd__inv_1
 
-* ---- sensor channels, 10 kOhm each, through the SAR's input multiplexer (kit transmission gates)
+* SENSOR CHANNELS AND INPUT MULTIPLEXER
+* Each channel has 10 kOhm of source resistance and a kit transmission gate.
 Vs0 vs0 0 0.2
 Vs1 vs1 0 0.3
 Vs2 vs2 0 0.45
@@ -56,7 +60,7 @@ XMP3 vc3 selb3 vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 XBUF vdd 0 vin vout fast bhima_buffer
 
-* ---- SAR sampling network
+* SAR SAMPLING NETWORK
 * sample switch: transmission gate (kit nfet w=4, pfet w=8, l=0.15; ~0.4 kOhm)
 Rphs phs_s phs 200
 Rphsb phsb_s phsb 200
@@ -76,7 +80,8 @@ save v(vdd) v(vout) v(csamp) v(fast) v(phs) v(ready) v(valid) v(sel0) v(sel1) v(
 + v(vs0) v(vs1) v(vs2) v(vs3)
 run
 
-* ---- acquisitions: each read just before its sample switch opens; kept if valid is high after it
+* ACQUISITIONS
+* Each is read just before its sample switch opens, and kept if valid is high after it.
 * The program in acquire_sar.sv gives 19 acquisitions after reset, 3 of them repeated. By the 90%
 * point of phs's fall the gate has already coupled up to 0.5 mV into csamp, so the sample is read
 * ahead of it, where csamp is flat.
@@ -114,7 +119,8 @@ if kept > 0
   .include meas/samperr.inc
 end
 
-* ---- mode changes: 3 to fast (after the reset wait, early, late) and 2 to low power (early, late)
+* MODE CHANGES
+* Three to fast (after the reset wait, early, late) and two to low power (early, late).
 * Each is measured from the pin's edge until the next acquisition closes its switch; vout's settled
 * value is its mean from ready to that acquisition, which samples the same channel as before the change.
 let sig = v(fast)
@@ -190,8 +196,9 @@ if recovery_to_lp_us > recus
   let recus = recovery_to_lp_us
 end
 
-* ---- working circuit: every acquisition and mode change seen, vout near 0.4 V before each change to
-* fast and near 1.2 V before each change to low power, else no value
+* WORKING CIRCUIT
+* No figure unless every acquisition and mode change is seen, with vout near 0.4 V before each
+* change to fast and near 1.2 V before each change to low power.
 if nacq = 19
   if kept = 16
     if nfast = 3

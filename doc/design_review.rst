@@ -63,10 +63,11 @@ Review of the plan
    * - DR-5
      - The controller's ready waits are checked against nothing with a mode-change transient.
      - medium
-     - Waits from acquire's recovery_us over the corners plus margin; the controller drives the
+     - Waits from acquire's recovery over the corners and crossings plus 50%: 19 clocks to fast
+       (1.23 us at worst), 55 clocks to low power (3.61 us at worst); the controller drives the
        pin in the acquire bench.
-     - ctrl_bench and the acquire bench with the controller.
-     - not built yet
+     - ctrl_bench; the acquire bench with the controller and the function rows at every corner.
+     - shown
    * - DR-6
      - The mode pin open or at mid-level leaves both modes half on, with crowbar current.
      - medium
@@ -133,8 +134,9 @@ Review of the controller and model plan
      - high
      - A sample is valid only if ready stayed high through its whole acquisition; the acquire
        bench requests changes early and late inside acquisitions, both ways.
-     - The acquire bench under the controller.
-     - not built yet
+     - The acquire bench under the controller: 19 acquisitions, 3 of them repeated because
+       ready fell inside them, none kept across a change; function rows at every corner.
+     - shown
    * - 2
      - A request during a running wait replaces the start-up wait with a short one.
      - high
@@ -246,6 +248,7 @@ Review of the layout, model and controller plan
    * - R-10
      - A transistor-level controller in the acquire bench breaks the CI budget.
      - medium
-     - The acquire bench will run the controller's RTL in d_cosim through one kit inverter.
-     - Acquire time in CI.
-     - not built yet
+     - The acquire bench runs the controller's RTL in d_cosim (Icarus) through the kit's
+       sky130_fd_sc_hd__inv_1 at transistor level.
+     - Acquire time in CI: 5.5-6.1 minutes a corner.
+     - shown

@@ -23,8 +23,8 @@ extracted with Magic. The mode controller is synthesisable SystemVerilog (rtl/).
 
 ## Results
 
-From `signoff run signoff/bhima.toml` of 2026-12-25 (204 s on 8 cores). The op-amp core and the
-divider were simulated from their extracted layouts (Magic, C only); the mode receiver and the
+From `signoff run signoff/bhima.toml` in CI on a clean clone of 2026-12-25, which ended in SIGNOFF
+PASS. The op-amp core and the divider were simulated from their extracted layouts (Magic, C only); the mode receiver and the
 bias from their schematics, with estimated wire loads. signoff prints these rows as "met on the
 schematic" because two listed cells have no layout. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V,
 -20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85 C) and fs_hot (1.7 V, 85 C). The worst case over
@@ -42,20 +42,20 @@ the corners is given unless a corner is named.
 | Supply current, typical | <= 140 uA / <= 25 uA | 86.0 uA | 14.3 uA (stretch 15 met) | extracted core and divider |
 | Input offset sigma, 30 fixed-seed samples, tt and the three extreme corners | <= 1.5 mV | 1.047-1.061 mV | 1.062-1.091 mV (stretch 1.0 missed) | extracted core and divider |
 | Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 76-83 us | 76-79 us | schematic bias, extracted core and divider |
-| Whole circuit into the SAR sampling network, worst error, through fast -> low power -> fast | <= 4 mV (tt), <= 10 mV | 0.60 mV at tt, 1.46 mV at worst (fs_hot) | | extracted core and divider |
-| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | 26-39 mV, 2.6-3.6 us over the corners | | extracted core and divider |
+| Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.60 mV at tt, 1.46 mV at worst (fs_hot); 16 samples kept and 3 repeated at every corner | | extracted core and divider, controller RTL in d_cosim |
+| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 25-35 mV, 0.92-1.21 us | to low power: 24-42 mV, 2.60-3.67 us | extracted core and divider |
 | Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 79.2 deg | open: low power, 14.3 uA, >= 83.3 deg | extracted core and divider |
 | Area of the drawn blocks | reported | core 10881 um2 | divider 5191 um2 | layout |
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |
 | Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
 | Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |
 | Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.748 ns (slow), hold 0.099 ns (fast) | | stock flow |
-| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 0.42% (tt) to 14.3% (ss_cold) | | model fitted on the extracted core and divider, `signoff sim` at each corner (2026-12-25) |
+| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 0.42% (tt) to 14.3% (ss_cold) | | model fitted on the extracted core and divider |
 
 The drawn blocks have their own configurations, signoff/bhima_core.toml and
 signoff/bhima_divider.toml, which run DRC (Magic), LVS (netgen) and extraction, and judge one row
 on each block alone. Both ended in SIGNOFF PASS on 2026-12-25. The corner-closing run at the
-crossings that the specification's ranges allow is in doc/crossings.md.
+crossings that the specification's ranges allow is reported in "bhima-buffer: corner-closing run".
 
 ## Commands
 
@@ -83,7 +83,8 @@ configuration in signoff/ and prints signoff/pending. It needs:
   OpenROAD-flow-scripts under $FLOW_HOME.
 
 `.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-25 it took
-5.5 minutes on 8 cores, while other jobs shared the machine.
+7.9 minutes on 8 cores. The acquire bench, with the controller in it, is the longest run at 5.5 to
+6.1 minutes a corner, and the corners run side by side.
 
 ## Layout of the project
 

@@ -1,0 +1,161 @@
+# bhima-buffer datasheet
+
+bhima-buffer is a non-inverting ADC driver with a gain of 2 for SKY130 at 1.8 V. It takes a sensor
+channel of 0.2 to 0.6 V from a 10 kOhm source and drives the 2 pF sampling capacitor of a SAR
+converter with 0.4 to 1.2 V. A two-stage Miller op-amp (pfet_01v8_lvt pair over an NMOS mirror,
+NMOS common-source second stage) is closed by a divider of eight equal res_high_po units with a
+lead capacitor. One mode pin scales the bias current by 6.7 and the Miller compensation by 1.7
+together, so bandwidth and slew rate follow the current. Fast mode serves 1 us acquisitions and
+low-power mode 8 us ones. A small controller (bhima_ctrl) drives the mode pin and tells the SAR
+when the output may be sampled.
+
+## Sources of the figures
+
+Every figure below names its source and the run that made it.
+
+- *Extracted*: the op-amp core and the divider simulated from their drawn layout (Magic, C only),
+  with the mode receiver and the bias on their schematics (estimated wire loads). Unless stated
+  otherwise this is `signoff run signoff/bhima.toml` in CI on a clean clone of 2026-12-25, over the
+  five corners below, which ended in SIGNOFF PASS.
+- *Schematic*: every block on its schematic.
+- *Model*: the real-number SystemVerilog model in Verilator, with its parameters measured at the
+  same corner.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | -20 C | high |
+| ss_hot | ss | 1.7 V | 85 C | high |
+| ff_hot | ff | 1.9 V | 85 C | low |
+| fs_hot | fs | 1.7 V | 85 C | typical |
+
+The crossings that these corners leave out (fs and sf at both temperature ends, ff at 1.7 V,
+and the passives against the transistors) were run once outside CI and are reported in the
+notes "bhima-buffer: corner-closing run".
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.7 to 1.9 V |
+| vss | supply | ground |
+| vin | input | sensor channel, 0.2 to 0.6 V, from up to 10 kOhm |
+| vout | output | 2 vin into the SAR's 2 pF |
+| fast | input | mode: high for fast mode, low or open for low power |
+
+The controller's pins (clk, rst_n, fast_req, fast, ready) are in the controller section.
+
+## Specification rows
+
+Worst case over the five corners, both modes. The margin is the distance of the worst figure from
+the limit, as a share of the limit (for the gain, of the 0.5% that the limit allows).
+
+| Row | Limit | Fast mode | Low-power mode | Worst margin | Source |
+|---|---|---|---|---|---|
+| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99 to 2.01 | 1.9975 (fs_hot) | 1.9971 (fs_hot) | 71% (error 0.15% of 0.5%) | extracted |
+| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.531 us (ss_hot) | 3.87 us (ss_hot) | 47% / 52% | extracted |
+| Phase margin of the gain-2 loop | 55 deg | 79.2 deg (ff_hot) | 83.3 deg (ff_hot) | 44% | extracted |
+| Supply current at tt | 140 uA / 25 uA | 86.0 uA | 14.3 uA | 39% / 43% | extracted |
+| Input offset sigma, 30 fixed-seed samples | 1.5 mV | 1.061 mV (ss_hot) | 1.091 mV (ss_cold) | 27% | extracted |
+| Bias start-up from a 100 us ramp to 1.7 V | 200 us | 83.0 us (ss_cold) | 78.7 us (fs_hot) | 58% | extracted |
+| Whole circuit into the SAR under bhima_ctrl, worst kept sample | 4 mV at tt, 10 mV | 0.60 mV at tt, 1.46 mV (fs_hot) | | 85% | extracted, controller RTL |
+| Model against transistors, fast settling | 15% | 0.4% (tt) to 14.3% (ss_cold) | | 5% | model and extracted |
+
+The offset rows run at tt, ss_cold, ss_hot and ff_hot. The stretch rows are an offset sigma of
+1.0 mV, missed by 5% to 9%, and a low-power current of 15 uA, met with 14.3 uA.
+
+## Integrator figures
+
+| Quantity | Fast mode | Low-power mode | Conditions | Source |
+|---|---|---|---|---|
+| Open-loop DC gain | 71.9 dB | 64.1 dB | tt, vout 0.4 to 1.2 V | model bench fit, extracted |
+| Gain-bandwidth product | 7.11 MHz (4.95 at ss_hot) | 0.77 MHz (0.54 at ss_hot) | tt | model bench fit, extracted |
+| Loop crossover of the gain-2 loop | 2.36-3.72 MHz | 0.27-0.49 MHz | five corners | extracted |
+| Loop gain at 1 Hz | 64.7-66.1 dB | 57.5-58.3 dB | five corners, vin 0.4 V | extracted |
+| Loop gain at vin = 0.2 and 0.6 V | 55.3 dB or more | 53.2 dB or more | five corners | extracted |
+| Slew rate, rising and falling | 5.1 and 5.9 V/us (3.8 at ss_hot) | 0.48 and 0.54 V/us (0.35 at ss_hot) | tt, large step into 2 pF | model bench, extracted |
+| Integral nonlinearity over 0.2-0.6 V | 0.49 mV (fs_hot) | 0.22 mV (fs_hot) | at vout, best-fit line | extracted |
+| Input range | 0.2 to 0.6 V | 0.2 to 0.6 V | pair headroom at 0.2 V: 70 mV (fast), 67.5 mV (low power) at fs_hot | extracted |
+| Output range | 0.4 to 1.2 V | 0.4 to 1.2 V | | extracted |
+| PSRR at 1 kHz, input-referred | 72.7 dB | 72.9 dB | tt | extracted |
+| PSRR at 100 kHz, input-referred | 32.7 dB | 34.0 dB | tt | extracted |
+| Output noise density at 1 kHz | 128 nV/rtHz | 152 nV/rtHz | tt, with the 10 kOhm source | extracted |
+| Output noise density at 100 kHz | 97 nV/rtHz | 127 nV/rtHz | tt | extracted |
+| Integrated output noise, 1 Hz to 100 MHz | 185 uV rms | 125 uV rms | tt | extracted |
+| of which the divider | 104 uV rms (31% of the power) | 58 uV rms (21%) | tt | extracted |
+| of which the 10 kOhm source | 57 uV rms | 20 uV rms | tt | extracted |
+| Distortion of a full-scale sine (0.4 to 1.2 V) | -74.4 dB at 327 kHz | -74.1 dB at 32.7 kHz | tt; about -99 dB at a tenth of each frequency | model |
+| Mode-change kick of vout | 25-35 mV (change to fast) | 24-42 mV (change to low power) | five corners, after a long stay at an output extreme | extracted |
+| Recovery to 0.4 mV after a mode change | 0.92-1.21 us (to fast) | 2.60-3.67 us (to low power) | five corners | extracted |
+| Bias block current (core, Iu and start-up detector) | 2.31-3.20 uA | 0.90-1.24 uA | five corners, 1.7 V | extracted |
+| Start-up from a 1 us supply ramp | 2.9 us | 2.4 us | tt, 1.7 V | extracted |
+| Start-up from a 1 ms supply ramp | 0.82 ms | 0.80 ms | tt, 1.7 V, from the start of the ramp | extracted |
+| Area, op-amp core | 10881 um2 | | bounding box | layout |
+| Area, divider with Cf | 5191 um2 | | bounding box | layout |
+
+The PSRR, noise and start-up ramp figures come from `signoff sim signoff/bhima.toml BENCH --corner
+tt` with the benches psrr, noise and startup (`--at ramp=1u` and `--at ramp=1m`), run on
+2026-12-25. The noise figures are small-signal estimates from .noise around the operating point,
+because ngspice has no periodic noise analysis and its devices are silent in transient. They are
+not the noise of a sampled value: the SAR's own switch and kT/C (45.5 uV rms on 2 pF) add to them.
+The divider dominates the amplifier's own noise, as planned, and keeps the integrated noise above
+the sampling capacitor's kT/C.
+
+With a 1 ms ramp the bias current follows the supply and settles once the supply passes about
+1.36 V, so the figure measures the ramp rather than the start-up circuit.
+
+## Bias
+
+The bias is a beta multiplier whose K device is an lvt NMOS, so its current is a threshold step
+plus a PTAT term, both over a res_high_po resistor: I0 = (Vth,01v8 - Vth,lvt + n Vt ln K)/R. The
+threshold step (about 0.1 V, nearly flat in temperature) dilutes the PTAT term, so the current stays
+near flat over -20 to 85 C. It is not a constant-gm bias: gm of the pair follows the current and the
+process. Over the five corners the bias block's current moves from -15% to +18% of its tt value. A
+start-up detector injects current until the core runs, then turns off.
+
+## Mode controller
+
+bhima_ctrl drives the mode pin from the SAR's 10 MHz clock and raises `ready` when vout may be
+sampled. A change of fast_req reaches the sequencer through a two-stage synchroniser, `ready`
+falls, `fast` changes one clock later, and `ready` rises again after the new mode's wait. No wait
+is cut short, and a request seen during a wait is applied after it with its own wait. The SAR keeps
+a sample only if `ready` stayed high through its whole acquisition. Ports, pulse handling and the
+checks are described in the notes "Mode controller (bhima_ctrl)".
+
+| Wait | Clocks | Time | Source |
+|---|---|---|---|
+| After reset | 2200 | 220 us | start-up limit 200 us plus low-power settling 8 us, with margin |
+| After a change to fast mode | 19 | 1.9 us | longest recovery to 0.4 mV, 1.23 us (ff_hot_rchigh), plus 50% |
+| After a change to low power | 55 | 5.5 us | longest recovery to 0.4 mV, 3.61 us (ss_hot), plus 50% |
+
+The recoveries come from the acquire bench with the controller in d_cosim and the core and divider
+extracted, over the five corners and the seven crossings, run with `signoff sim` on 2026-12-25.
+
+| Check | Result | Source |
+|---|---|---|
+| ctrl_bench, Verilator, around the model | 0 failures | RTL and model |
+| ctrl_reset, Icarus | 0 unknown outputs on the RTL and on the gate-level netlist | RTL, netlist of kit cells |
+| Stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate | 0 routing violations, setup slack 77.7 ns, hold slack 0.099 ns | routed layout |
+| Area | 125 cells, 1320 um2, on a 55.1 x 55.1 um die | routed layout |
+
+## Curves
+
+![Settling of a 0.6 to 1.0 V step into 2 pF at tt in both modes](settling.png)
+
+Settling at tt, from `signoff run signoff/bhima.toml` of 2026-12-25 (extracted core and divider).
+The inset shows the error against the final value, with the 0.4 mV band shaded.
+
+![Loop gain and phase of the gain-2 loop at tt](loop_gain.png)
+
+Loop gain and phase by Tian's method at tt, vin = 0.4 V, from the same run.
+
+![Offset over 30 fixed-seed mismatch samples](offset_histogram.png)
+
+Input offset of the 30 mismatch samples at each offset corner, from the same run.
+
+![Layout of bhima_core](bhima_core_layout.png)
+
+![Layout of bhima_divider](bhima_divider_layout.png)
+
+The layout pictures are made from the drawn GDS by layout/plot_layout.py, the curves from the run
+folders by doc/plot_curves.py (`make plots`).
