@@ -83,7 +83,7 @@ configuration in signoff/ and prints signoff/pending. It needs:
   OpenROAD-flow-scripts under $FLOW_HOME.
 
 `.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-25 it took
-7.9 minutes on 8 cores. The acquire bench, with the controller in it, is the longest run at 5.5 to
+8 minutes on 8 cores. The acquire bench, with the controller in it, is the longest run at 5.5 to
 6.1 minutes a corner, and the corners run side by side.
 
 ## Layout of the project
