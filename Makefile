@@ -1,18 +1,3 @@
-# bhima-buffer: build and check.
-#   make check      the project's test command (what CI runs): the layout, the own tests, then signoff
-#                   on every configuration in signoff/ and the pending list
-#   make tt         the main job: the whole circuit into the SAR sampling network at the typical corner
-#   make layout     draws bhima_core and bhima_divider into build/gds/
-#   make cosim      builds the acquire testbench's d_cosim library (bhima_ctrl and the SAR sequencer)
-#   make pictures   the layout PNGs in doc/ (layout/plot_layout.py)
-#   make plots      the datasheet's curves in doc/ from the last `signoff run signoff/bhima.toml`
-#   make crossings  the corner-closing run (outside CI): each block's shortest benches at the crossings
-#   make test       the project's own tests only
-#   make ctrl_bench ctrl_reset ctrl_flow   the mode controller's testbench, reset test and stock flow
-#   make model-linearity, make model-spectrum
-#                   long records from the real-number model (outside CI): the gain over the input
-#                   range in 0.1 mV steps, and the spectrum of a full-scale sine; PARAMS=FILE takes
-#                   the figures of a model bench run (its model_params.txt) in place of the tt defaults
 SHELL := /bin/bash
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -94,6 +79,8 @@ ctrl_reset:
 ctrl_flow:
 	bash flow/ctrl_flow.sh
 
+# LONG MODEL RECORDS (OUTSIDE CI)
+# PARAMS=FILE takes a model bench run's model_params.txt in place of the tt defaults.
 model-linearity model-spectrum:
 	python3 model/records.py $(@:model-%=%) $(if $(PARAMS),--params $(PARAMS))
 

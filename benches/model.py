@@ -88,6 +88,8 @@ def characterise(mode, cf=None):
     figures = {}
     for vin, key in ((0.4, "A0"), (0.2, "A0_BOTTOM"), (0.6, "A0_TOP")):
         folder, log = simulate("model_loop.sp", f"loop_{mode.lower()}_{vin}", {"fast": fast, "vin": vin})
+        if abs(printed(log, "op_vout") - 2 * vin) > 0.010:
+            raise BenchError(f"vout is not within 10 mV of 2 vin at vin = {vin} V ({mode.lower()} mode)")
         rows = read_columns(folder / "loop.dat", 9)
         freq = [row[0] for row in rows]
         loop, vin_ac, fb, vout = complex_columns(rows, 1, 4)
@@ -110,6 +112,9 @@ def characterise(mode, cf=None):
 
     folder, _ = simulate("model_slew.sp", f"slew_{mode.lower()}", {"fast": fast})
     rows = read_columns(folder / "slew.dat", 3)
+    swing = max(row[2] for row in rows) - min(row[2] for row in rows)
+    if abs(swing - 0.8) > 0.016:
+        raise BenchError(f"vout swung {swing:.3f} V in the slew run, not 0.8 V ({mode.lower()} mode)")
     rise, fall = slew_rates([row[0] for row in rows], [row[2] for row in rows], SLEW_WINDOW[mode])
     figures[f"SR_RISE_{mode}"] = rise
     figures[f"SR_FALL_{mode}"] = fall

@@ -31,9 +31,10 @@ set nv_100k = "$&nv_100k"
 * INTEGRATED, 1 HZ TO 100 MHZ
 setplot noise2
 let uv_total = onoise_total*1e6
-print all > noise_totals.txt
 
+* The totals go to the shares script only from a working circuit.
 if abs($vout_op - 0.8) < 0.01 and $grid_err < 1e-3
+  print all > noise_totals.txt
   echo "density_1k_nv = $nv_1k"
   echo "density_100k_nv = $nv_100k"
   echo "total_uv = $&uv_total"

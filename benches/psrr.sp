@@ -18,15 +18,15 @@ set vout_op = "$&vout_op"
 ac dec 20 10 10meg
 
 * INPUT-REFERRED, GAIN 2
-meas ac supply_gain_1k find vm(vout) at=1k
-meas ac supply_gain_100k find vm(vout) at=100k
-let psrr_1k = 20*log10(2/supply_gain_1k)
-let psrr_100k = 20*log10(2/supply_gain_100k)
-if abs($vout_op - 0.8) < 0.01
+* 20 points a decade from 10 Hz, so 1 kHz and 100 kHz are points 40 and 80.
+let grid_err = abs(frequency[40]/1k - 1) + abs(frequency[80]/100k - 1)
+let psrr_1k = 20*log10(2/vm(vout)[40])
+let psrr_100k = 20*log10(2/vm(vout)[80])
+if abs($vout_op - 0.8) < 0.01 and grid_err < 1e-3
   echo "psrr_1k_db = $&psrr_1k"
   echo "psrr_100k_db = $&psrr_100k"
 else
-  echo "psrr_1k_db = no_value (vout $vout_op V, not within 10 mV of 0.8 V)"
+  echo "psrr_1k_db = no_value (vout $vout_op V, grid error $&grid_err)"
 end
 .endc
 .end

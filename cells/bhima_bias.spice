@@ -14,7 +14,7 @@ XMP2a ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XMP2b ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CORE DIODE MN1
-XMN1a ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.1 uA a unit, weak inversion; l=4 for low DIBL against the mirror units at 1.2 V; 3.4 mV um on 16 um2 gives 0.85 mV
+XMN1a ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 0.1 uA a unit, weak inversion; l=4 for low DIBL against the mirror units at 1.2 V; 3.4 mV um on 16 um2 gives 0.85 mV
 XMN1b ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1c ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1d ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,7 +27,7 @@ XMN2d pg ng nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58
 
 * CORE RESISTOR
 * 16 segments of the kit's 0.69 um width (526 ohm + 471 ohm/um each) for a folded layout.
-XR1  nr  r1  vss sky130_fd_pr__res_high_po_0p69 l=53.5   $ 410 kOhm in all: I0 0.4 uA, Iu 2.0 / 0.30 uA at tt
+XR1  nr  r1  vss sky130_fd_pr__res_high_po_0p69 l=53.5   $ 410 kOhm in all: I0 0.37 uA, Iu 2.0 / 0.30 uA at tt
 XR2  r1  r2  vss sky130_fd_pr__res_high_po_0p69 l=53.5
 XR3  r2  r3  vss sky130_fd_pr__res_high_po_0p69 l=53.5
 XR4  r3  r4  vss sky130_fd_pr__res_high_po_0p69 l=53.5
@@ -78,7 +78,7 @@ XMPD2 pdio pdio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8
 
 * PBIAS FILTER
 * The filter makes a mode change move the core's currents slower than the loop can follow. With the
-* gates on the diode the change to fast kicked vout by 106 mV at tt, with the filter 35 mV.
+* gates on the diode the change to fast kicked vout by 106 mV at tt, with the filter 29 mV.
 XRF pdio pbias vss sky130_fd_pr__res_high_po_0p69 l=177   $ 83 kOhm into the core's 3.6 pF of mirror gates: tau 0.3 us
 
 * START-UP DETECTOR

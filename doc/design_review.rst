@@ -199,8 +199,8 @@ Review of the first landing
      - low
      - pbias reaches the core through an RC filter (83 kOhm, ~0.3 us), so the stage currents
        move slower than the loop.
-     - Acquire bench's peak_mv and recovery_us: 26-39 mV and 2.6-3.6 us over the corners (tt:
-       30 mV, 2.8 us).
+     - Acquire bench's peak and recovery per direction over the five corners: to fast 25-35 mV
+       and 0.92-1.21 us, to low power 24-42 mV and 2.60-3.67 us (tt: 29 and 33 mV).
      - shown
 
 Review of the layout, model and controller plan

@@ -34,10 +34,11 @@ module bhima_model #(
     parameter real CFB_LP         = 0.4812e-12,
     parameter real CX_LP          = 0.0426e-12,
     // MODE CHANGE
-    // The model bench does not measure these. The change to fast mode kicked vout by 35 mV in the
-    // acquire bench at tt (schematic); the change to low power is left at zero.
-    parameter real KICK_TO_FAST   = 35.0e-3,     // V on vout at a change to fast mode
-    parameter real KICK_TO_LP     = 0.0          // V on vout at a change to low-power mode
+    // The model bench does not measure these. Both changes first push vout up: by 28.7 mV to fast
+    // and 32.9 mV to low power in the acquire bench under the controller at tt (extracted core and
+    // divider). The change to low power then undershoots slowly, which a step on vout does not follow.
+    parameter real KICK_TO_FAST   = 28.7e-3,     // V on vout at a change to fast mode
+    parameter real KICK_TO_LP     = 32.9e-3      // V on vout at a change to low-power mode
 ) (
     input  logic step,   // each rising edge advances the model by DT
     input  real  vin,    // V at the amplifier's input

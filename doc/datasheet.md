@@ -98,11 +98,13 @@ tt` with the benches psrr, noise and startup (`--at ramp=1u` and `--at ramp=1m`)
 2026-12-25. The noise figures are small-signal estimates from .noise around the operating point,
 because ngspice has no periodic noise analysis and its devices are silent in transient. They are
 not the noise of a sampled value: the SAR's own switch and kT/C (45.5 uV rms on 2 pF) add to them.
-The divider dominates the amplifier's own noise, as planned, and keeps the integrated noise above
-the sampling capacitor's kT/C.
+The divider is the largest single contributor, but the core's transistors together give about
+half of the output noise power (52% in fast mode, 56% in low power, read from the same runs'
+per-device totals), and the 10 kOhm source and Rz most of the rest. Either way the integrated noise
+stays above the sampling capacitor's kT/C.
 
 With a 1 ms ramp the bias current follows the supply and settles once the supply passes about
-1.36 V, so the figure measures the ramp rather than the start-up circuit.
+1.36 to 1.39 V, so the figure measures the ramp rather than the start-up circuit.
 
 ## Bias
 

@@ -243,3 +243,14 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     TO_LP_WAIT = 55 (5.5 us, against 3.61 us at ss_hot). With them the bench gives err_mv
     0.57-1.46 mV over the five corners (after item 39) and recoveries of at most 1.21 us and
     3.67 us, now read in the shorter windows that the waits leave.
+
+## Benches added with the datasheet
+
+41. **Figures from a dead circuit.** Read again before landing, three benches could print a number
+    that no working circuit made. The model bench took A0, GBW and the divider fit from the loop
+    runs without checking the operating point, and a slew rate from any output that moved at all.
+    The PSRR deck printed its two gains through `meas` whatever the operating point, and the noise
+    deck wrote the per-device totals that the shares script reads before its own check. Fix: the
+    model bench stops unless vout is within 10 mV of 2 vin at each loop run and swings 0.8 V
+    (+-2%) in the slew run; the PSRR deck reads its points by index and prints only from a working
+    circuit; the noise deck writes the totals only then. The figures at tt did not move.

@@ -59,8 +59,10 @@ missing name, or a value that is not a number stops the run. DT is fixed at elab
 | CFB | pF | 0.591 | 0.481 |
 | CX | pF | 0.121 | 0.043 |
 
-KICK_TO_FAST (35 mV, the acquire bench's kick at tt on the schematic) and KICK_TO_LP (0) are not
-measured by the model bench, which writes them as 0.
+KICK_TO_FAST (28.7 mV) and KICK_TO_LP (32.9 mV) are the acquire bench's first excursions at tt
+under the controller, on the extracted core and divider. The model bench does not measure them and
+writes them as 0. The change to low power also undershoots by about 17 mV over 4 us at ss_hot,
+which a step on vout does not reproduce.
 
 ## Model bench
 
