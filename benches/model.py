@@ -112,9 +112,11 @@ def characterise(mode, cf=None):
 
     folder, _ = simulate("model_slew.sp", f"slew_{mode.lower()}", {"fast": fast})
     rows = read_columns(folder / "slew.dat", 3)
-    swing = max(row[2] for row in rows) - min(row[2] for row in rows)
-    if abs(swing - 0.8) > 0.016:
-        raise BenchError(f"vout swung {swing:.3f} V in the slew run, not 0.8 V ({mode.lower()} mode)")
+    # A working loop has settled near 2 vin at the end of each hold: 1.2 V, then 0.4 V.
+    high = [row[2] for row in rows if row[1] > 0.59]
+    if not high or abs(high[-1] - 1.2) > 0.010 or abs(rows[-1][2] - 0.4) > 0.010:
+        ends = f"{high[-1]:.4f} and {rows[-1][2]:.4f} V" if high else f"no high input, then {rows[-1][2]:.4f} V"
+        raise BenchError(f"vout did not settle to 1.2 V and 0.4 V in the slew run: {ends} ({mode.lower()} mode)")
     rise, fall = slew_rates([row[0] for row in rows], [row[2] for row in rows], SLEW_WINDOW[mode])
     figures[f"SR_RISE_{mode}"] = rise
     figures[f"SR_FALL_{mode}"] = fall

@@ -251,6 +251,7 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     runs without checking the operating point, and a slew rate from any output that moved at all.
     The PSRR deck printed its two gains through `meas` whatever the operating point, and the noise
     deck wrote the per-device totals that the shares script reads before its own check. Fix: the
-    model bench stops unless vout is within 10 mV of 2 vin at each loop run and swings 0.8 V
-    (+-2%) in the slew run; the PSRR deck reads its points by index and prints only from a working
+    model bench stops unless vout is within 10 mV of 2 vin at each loop run and at the end of
+    each hold of the slew run (a first check on the whole swing, 0.8 V +-2%, stopped ff_hot,
+    whose 23 mV overshoot is no fault); the PSRR deck reads its points by index and prints only from a working
     circuit; the noise deck writes the totals only then. The figures at tt did not move.
