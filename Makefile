@@ -18,9 +18,9 @@ test:
 tt: layout cosim
 	signoff sim signoff/bhima.toml acquire --corner tt
 
+DRAWN := bhima_core bhima_divider
 layout:
-	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/bhima_layout.py
+	@for block in $(DRAWN); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
 
 cosim: build/cosim/acquire_sar.vvp
 
@@ -30,7 +30,7 @@ build/cosim/acquire_sar.vvp: benches/acquire_sar.sv rtl/bhima_ctrl.sv
 	iverilog -g2012 -Wall -Wno-timescale -s acquire_sar -o $@ $^
 
 pictures: layout
-	$(PYTHON_EXE) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(DRAWN)
 
 # matplotlib goes into a virtual environment under build/, from PyPI.
 PLOT_ENV = build/plot-env

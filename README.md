@@ -93,7 +93,8 @@ configuration in signoff/ and prints signoff/pending. It needs:
 - benches/: plain ngspice decks, one per figure family (gain, settle, loop, supply, offset,
   startup, acquire, and core_follower and divider_ratio for the drawn blocks alone);
   benches/meas/ holds their measurements, included in the decks.
-- layout/: bhima_layout.py draws bhima_core and bhima_divider from the kit's layers;
+- layout/: one klayout.db script a drawn block (bhima_core.py, bhima_divider.py), drawing from the
+  kit's layers with the functions in drawing.py;
   plot_layout.py makes the pictures.
 - model/: the real-number SystemVerilog model bhima_model, its Verilator testbench, and the
   script of the long records; benches/model.py is the model bench (block runs, fit, model step).
