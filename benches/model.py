@@ -123,6 +123,20 @@ def characterise(mode, cf=None):
     return figures
 
 
+def miller_capacitors():
+    """CCA and CCB at the corner, from an AC run of the second stage's own sizes."""
+    text = (ROOT / "cells" / "bhima_second_stage.spice").read_text()
+    sizes = {}
+    for name in ("XCCA", "XCCB"):
+        match = re.search(rf"^{name}\s.*?\bw=([0-9.]+)\s+l=([0-9.]+)", text, re.M)
+        if not match:
+            raise BenchError(f"cells/bhima_second_stage.spice has no {name} with w= and l=")
+        sizes[name] = match.groups()
+    parameters = {"wa": sizes["XCCA"][0], "la": sizes["XCCA"][1], "wb": sizes["XCCB"][0], "lb": sizes["XCCB"][1]}
+    _, log = simulate("model_cc.sp", "miller", parameters)
+    return printed(log, "cca_pf") * 1e-12, printed(log, "ccb_pf") * 1e-12
+
+
 # ---- MODEL
 
 def build_model():
@@ -175,6 +189,8 @@ def main():
 
     _, log = simulate("settle.sp", "settle_fast", {"fast": 1})
     transistor = printed(log, "settle_us") * 1e-6
+    cca, ccb = miller_capacitors()
+    miller = {"FAST": cca, "LP": cca + ccb}
 
     for mode in MODES:
         ugf, pm = model_loop(figures, mode)
@@ -191,6 +207,7 @@ def main():
         print(f"ugf_{low}_mhz = {ugf / 1e6:.5g}")
         print(f"pm_{low}_deg = {pm:.4f}")
         print(f"transistor_pm_{low}_deg = {extra[f'transistor_pm_{mode}']:.4f}")
+        print(f"gm1_{low}_us = {2 * math.pi * figures[f'GBW_{mode}'] * miller[mode] * 1e6:.5g}")
     print(f"model_settle_fast_us = {model_fast * 1e6:.4f}")
     print(f"model_settle_lp_us = {model_lp * 1e6:.4f}")
     print(f"transistor_settle_fast_us = {transistor * 1e6:.4f}")

@@ -17,7 +17,7 @@ XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 
 .control
 set num_threads=1
 run
-wrdata settle_wave.txt v(vout) v(vs)
+wrdata settle_wave.txt v(vout) v(vs) v(xbuf.pbias)
 
 * 0.1% OF THE STEP FROM THE INPUT'S 50% POINT
 * The final value is the mean of the last 1 us.
@@ -29,5 +29,28 @@ let sig = v(vout)
 let stepnom = 0.4
 let band = 0.4m
 .include meas/settle.inc
+
+* PBIAS KICK AND DECAY
+* Printed only. The output step reaches pbias through the second-stage load's gate-drain
+* capacitance, and the bias's filter lets it relax: the kick is the largest move of pbias after the
+* step, the decay the time from that peak until pbias stays within 1/e of it.
+meas tran pbstart avg v(xbuf.pbias) from=0.5u to=1u
+let pbdev = v(xbuf.pbias) - pbstart
+let pbabs = abs(pbdev)
+meas tran pbpeak max pbabs from=$&t50 to=$&tend
+meas tran tpeak max_at pbabs from=$&t50 to=$&tend
+let dev = pbabs
+let lim = pbpeak/2.71828
+let tfrom = tpeak
+let tto = tend
+.include meas/lastexit.inc
+let pbkick = 1000*pbpeak
+let pbdecay = (tlast - tpeak)*1e6
+if abs(stepv - stepnom) < 0.01*abs(stepnom)
+  echo "pbias_kick_mv = $&pbkick"
+  echo "pbias_decay_us = $&pbdecay"
+else
+  echo "pbias_kick_mv = no_value (the output did not step)"
+end
 .endc
 .end

@@ -24,6 +24,9 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "met4_label": (71, 5),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -32,12 +35,13 @@ LAYERS = {
     "lvtn": (125, 44),
 }
 
-METALS = ["li1", "met1", "met2", "met3", "met4"]
+METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
 CUTS = {  # cut below each metal: layer, size, spacing, enclosure below, enclosure above
     "met1": ("mcon", 0.17, 0.19, 0.0, 0.06),
     "met2": ("via", 0.15, 0.17, 0.085, 0.085),
     "met3": ("via2", 0.20, 0.20, 0.085, 0.085),
     "met4": ("via3", 0.20, 0.20, 0.09, 0.09),
+    "met5": ("via4", 0.80, 0.80, 0.19, 0.31),
 }
 
 
@@ -301,3 +305,29 @@ def write(cell):
     options = db.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
     cell.layout().write(f"build/gds/{cell.name}.gds", options)
+
+
+# ---- PLACEMENT
+def port_shape(cell, name):
+    """The labelled metal shape of port `name` in cell (not its children): (metal, DBox)."""
+    for metal in METALS[1:]:
+        for label in cell.shapes(layer(cell, metal + "_label")).each():
+            if not label.is_text() or label.text_string != name:
+                continue
+            point = label.dtext.position()
+            probe = db.DBox(point.x - 0.001, point.y - 0.001, point.x + 0.001, point.y + 0.001)
+            for shape in cell.shapes(layer(cell, metal)).each_overlapping(probe):
+                return metal, shape.dbbox()
+    raise ValueError(f"{cell.name} has no port {name} labelled on metal")
+
+
+def power_tap(cell, x, y, bottom, top="met5"):
+    """Via stack from a supply rail on `bottom` up to a strap on `top`: small pads below met4,
+    pads wide enough for via4 on met4 and met5."""
+    first = METALS.index(bottom)
+    for metal in METALS[first:METALS.index(top) + 1]:
+        half = 0.8 if metal in ("met4", "met5") else 0.25
+        rect(cell, metal, x - half, y - half, x + half, y + half)
+        if metal != bottom:
+            cut, size, space, below, above = CUTS[metal]
+            rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
