@@ -2,8 +2,8 @@
 
 * fast high gives fm = vdd and fm_b = 0 (fast mode); fast low or open gives fm = 0 and fm_b = vdd.
 * The NOR pair takes its blocking inputs from fm and fm_b themselves, through a low-threshold sense
-* inverter and a slow NMOS pull-down, so the outputs break before they make. Wire loads (Cw_*) are
-* estimates for the schematic. Diffusion areas: single finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* inverter and a slow NMOS pull-down, so the outputs break before they make. Diffusion areas: single
+* finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
 * PULL-DOWN
 * An open pin selects low power. The 20-stack acts as one 0.42 x 320 um NMOS: 0.42/16 alone carries
@@ -29,7 +29,6 @@ XPD17 pd16 vdd pd17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd
 XPD18 pd17 vdd pd18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPD19 pd18 vdd pd19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPD20 pd19 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Cw_fast fast vss 10f   $ estimated wire load
 
 * SCHMITT TRIGGER
 * x = NOT fast. At vdd/2 only one feedback path conducts (N3-N1 with x high, P1-P3 with x low). The
@@ -41,14 +40,10 @@ XN2 x fast sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42
 XN1 sn fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long: limits the N3-N1 crowbar at vdd/2 (1.3-4.2 uA over corners); ratio to N3 sets the rising threshold ~vdd/2+0.15
 XP3 sp x vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak feedback (pulls sp toward |Vtp| while x low): falling threshold ~vdd/2-0.17; near-off at vdd/2: 0.01-1.6 uA over corners
 XN3 sn x vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ feedback, pulls sn up while x high: raises the rising threshold
-Cw_sp sp vss 5f   $ estimated wire load
-Cw_sn sn vss 5f   $ estimated wire load
-Cw_x x vss 10f   $ estimated wire load
 
 * INPUT BUFFER
 XPI xi x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ min logic, P 2x N for a mid threshold
 XNI xi x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ min logic
-Cw_xi xi vss 10f   $ estimated wire load
 
 * FM SIDE
 * na = NOR(x, db): fast, once fm_b is seen low.
@@ -66,12 +61,6 @@ XNA5 sa fm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * da follows fm, delayed on its falling edge: that edge is the dead time before fm_b rises.
 XPA6 da sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ fast rise: block fm_b at once when fm rises
 XNA6 da sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ slow fall: sets the dead time (few ns)
-Cw_ma ma vss 5f   $ estimated wire load
-Cw_na na vss 5f   $ estimated wire load
-Cw_ba ba vss 5f   $ estimated wire load
-Cw_sa sa vss 5f   $ estimated wire load
-Cw_da da vss 10f   $ estimated wire load
-Cw_fm fm vss 20f   $ estimated wire load
 
 * FM_B SIDE
 * nb = NOR(xi, da): low power, once fm is seen low.
@@ -87,10 +76,4 @@ XPB5 sb fm_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1
 XNB5 sb fm_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ strong N
 XPB6 db sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ fast rise: block fm at once when fm_b rises
 XNB6 db sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ slow fall: sets the dead time
-Cw_mb mb vss 5f   $ estimated wire load
-Cw_nb nb vss 5f   $ estimated wire load
-Cw_bb bb vss 5f   $ estimated wire load
-Cw_sb sb vss 5f   $ estimated wire load
-Cw_db db vss 10f   $ estimated wire load
-Cw_fmb fm_b vss 20f   $ estimated wire load
 .ends bhima_mode

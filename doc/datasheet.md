@@ -92,6 +92,7 @@ The offset rows run at tt, ss_cold, ss_hot and ff_hot. The stretch rows are an o
 | Start-up from a 1 ms supply ramp | 0.82 ms | 0.80 ms | tt, 1.7 V, from the start of the ramp | extracted |
 | Area, op-amp core | 10881 um2 | | bounding box | layout |
 | Area, divider with Cf | 5191 um2 | | bounding box | layout |
+| Area, mode receiver | 1072 um2 | | bounding box, 38.96 x 27.51 um | layout |
 
 The PSRR, noise and start-up ramp figures come from `signoff sim signoff/bhima.toml BENCH --corner
 tt` with the benches psrr, noise and startup (`--at ramp=1u` and `--at ramp=1m`), run on
@@ -114,6 +115,40 @@ threshold step (about 0.1 V, nearly flat in temperature) dilutes the PTAT term, 
 near flat over -20 to 85 C. It is not a constant-gm bias: gm of the pair follows the current and the
 process. Over the five corners the bias block's current moves from -15% to +18% of its tt value. A
 start-up detector injects current until the core runs, then turns off.
+
+## Mode receiver
+
+bhima_mode turns the mode pin into fm and fm_b. The pin enters a Schmitt trigger, and a stack of
+20 long NMOS (w = 0.42 um, l = 16 um each) pulls it down, so an open pin selects low power. Each
+output comes from a NOR that is blocked by the other output through a sense inverter and a slow
+long-L pull-down, so the outputs break before they make. The receiver is drawn and signed off
+alone by `signoff run signoff/bhima_mode.toml` (SIGNOFF PASS, Magic and KLayout DRC, netgen LVS),
+whose bench drives the pin through 1 kOhm with 2 ns edges into the gates that fm and fm_b drive in
+the buffer.
+
+| Row | Limit | Worst over the five corners | Range | Source |
+|---|---|---|---|---|
+| fm at vdd and fm_b at 0, fast mode | 5 mV | 0.12 mV (ff_hot) | 0.02-0.12 mV | extracted |
+| fm at 0 and fm_b at vdd, low power | 5 mV | 0.22 mV (ff_hot) | 0.05-0.22 mV | extracted |
+| Break-before-make gap at vdd/2, change to fast | 1 ns | 4.29 ns (ff_hot) | 4.29-7.07 ns | extracted |
+| Break-before-make gap at vdd/2, change to low power | 1 ns | 4.06 ns (ff_hot) | 4.06-6.78 ns | extracted |
+
+The ports are placed for the macro, in the cell's own coordinates (origin at its lower left):
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | met1 | rail along the top, x 0.68-38.28, y 25.33-27.33; no met2 or met3 over x 2.18-4.18 |
+| vss | met1 | rail along the bottom, x 0.68-38.28, y 0.13-2.13; no met2 or met3 over x 2.18-4.18 |
+| fast | met2 | 0.3 um wire from the left edge, y 17.78-18.08 |
+| fm | met2 | 0.3 um wire to the top edge, x 22.23-22.53 |
+| fm_b | met2 | 0.3 um wire to the top edge, x 32.97-33.27 |
+
+With the extracted receiver in the whole buffer at tt (`signoff sim signoff/bhima.toml supply`,
+`loop` and `startup`), the supply current is 86.0 uA in fast mode and 14.3 uA in low power. With
+the pin held at vdd/2 the Schmitt trigger stays in fast mode and the buffer draws 86.2 uA, and with
+the pin open it draws 14.3 uA in low power. The phase margin is 83.1 deg with the pin at vdd/2 and
+85.1 deg with it open, and start-up from a 100 us ramp to 1.7 V takes 79.4 us in fast mode and
+76.1 us in low power.
 
 ## Mode controller
 
@@ -158,6 +193,8 @@ Input offset of the 30 mismatch samples at each offset corner, from the same run
 ![Layout of bhima_core](bhima_core_layout.png)
 
 ![Layout of bhima_divider](bhima_divider_layout.png)
+
+![Layout of bhima_mode](bhima_mode_layout.png)
 
 The layout pictures are made from the drawn GDS by layout/plot_layout.py, the curves from the run
 folders by doc/plot_curves.py (`make plots`).

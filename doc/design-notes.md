@@ -142,6 +142,14 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
 10. **Pull-down model bin.** nfet_01v8 w=0.42 l=20 stops ngspice at ss (as item 4). Fix: 20 x l=16.
 11. **Schmitt falling threshold low.** First 0.57 V (hysteresis 450 mV) with a strong feedback
     PMOS; with P1/P2 widened and P3 at l=8: 0.73 V at tt, 0.62 V at ss_cold (rising 1.02-1.07 V).
+42. **Implant and npc spacing in the first drawing.** The first bhima_mode layout failed DRC in
+    three places. The long-L row's gate-bar npc sat 0.18 um from the pull-down stack's (npc.2 asks
+    0.27 um), the Schmitt rows 0.6 um apart left 0.35 um between neighbouring rows' implants (nsdm.1 and
+    psdm.1 ask 0.38 um),
+    and the sense stages' P and N drain risers, 0.35 um apart, left 0.05 um met2 notches beside the
+    piece that joined them. Fix: everything above the stack moved up 0.2 um, the Schmitt rows are
+    0.7 um apart, and the joining piece now covers both risers' ends. DRC (Magic and KLayout) and
+    LVS then passed.
 
 ## Benches
 
