@@ -1,6 +1,5 @@
 * bhima-buffer bias start-up from a supply ramp
 .param vdd=1.7 fast=1 ramp=100u
-.param ibias_design={fast ? 2.77u : 1.07u}   $ bias block's supply current at tt: core, Iu and detector
 Vdd vdd 0 PWL(0 0 {ramp} {vdd})
 Vmeterb vdd vdd_b dc 0
 
@@ -18,9 +17,14 @@ XCORE vdd 0 vin fb vout pbias fm fm_b bhima_core
 XDIV  vout fb 0 bhima_divider
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
-* DESIGN CURRENT, READ BY THE CONTROL BLOCK
-Vdes ndes 0 {ibias_design}
-Rdes ndes 0 1meg
+* THERMAL VOLTAGE AT THE RUN'S TEMPERATURE
+Bvt vt 0 V = 1.380649e-23*(temper+273.15)/1.602176634e-19
+
+* CORE RESISTOR REPLICA
+* One segment of the core's string at 1 uA gives R at the run's corner and temperature. It must
+* keep the cell's segment length and count.
+Irep 0 nrep dc 1u
+XRrep nrep 0 0 sky130_fd_pr__res_high_po_0p69 l=36
 
 * Power-up starts from every node at 0 V with no operating point (uic). Gear integration is used
 * because the trapezoidal rule rang +-7% on the metered current at each step of the ramp, which alone
@@ -29,7 +33,7 @@ Rdes ndes 0 1meg
 .tran 50n {ramp+200u} 0 200n uic
 .control
 set num_threads=1
-save v(vdd) v(vout) v(vin) i(Vmeterb) v(xbias.su) v(ndes)
+save v(vdd) v(vout) v(vin) i(Vmeterb) v(xbias.su) v(xbias.nr) v(vt) v(nrep)
 run
 let ib = i(Vmeterb)
 
@@ -41,7 +45,9 @@ meas tran vsu avg v(xbias.su) from=$&twindow to=$&tend
 meas tran vdfinal avg v(vdd) from=$&twindow to=$&tend
 meas tran vofinal avg v(vout) from=$&twindow to=$&tend
 meas tran vifinal avg v(vin) from=$&twindow to=$&tend
-let ides = v(ndes)[0]
+meas tran vr avg v(xbias.nr) from=$&twindow to=$&tend
+let vtherm = v(vt)[length(time)-1]
+let rcore = 8*v(nrep)[length(time)-1]/1u
 
 * LAST EXIT FROM THE 5% BAND
 let dev = abs(ib - ifinal)
@@ -52,12 +58,16 @@ let tto = tend
 let tus = tlast*1e6
 
 * WORKING BIAS
-* No figure unless the final current is within 30% of the design value, the injector is off (su
-* under 10% of vdd, so XMSU's Vgs is below -0.3 V) and vout is within 10 mV of 2 vin.
-let ratio = ifinal/ides
+* No figure unless the core obeys the constant-gm law, the injector is off (su under 10% of vdd,
+* so XMSU's Vgs is below -0.3 V) and vout is within 10 mV of 2 vin. A dead core leaves v(nr) at 0.
+* The law is I0 R = n Vt ln K at the run's temperature. With MN2's body at vss, n in weak inversion
+* is the subthreshold slope factor over MN2's body-effect factor, 1 to about 1.4, and moderate
+* inversion raises it (EKV: x1.4 at IC = 1 in MN1). The band 1 to 2 admits weak to moderate
+* inversion and refuses a core that is still starting (n under 1) or runs away (over 2).
+let nslope = vr/(vtherm*ln(4))
 let sushare = vsu/vdfinal
 let verr = abs(vofinal - 2*vifinal)
-if abs(ratio - 1) <= 0.3
+if nslope >= 1 & nslope <= 2
   if sushare < 0.1
     if verr < 0.010
       echo "start_us = $&tus"
@@ -68,9 +78,20 @@ if abs(ratio - 1) <= 0.3
     echo "start_us = no_value (the start-up signal su is at $&vsu V: the injector is still on)"
   end
 else
-  echo "start_us = no_value (bias current $&ifinal A, $&ratio of the design value)"
+  echo "start_us = no_value (I0 R = $&vr V, $&nslope Vt ln 4)"
 end
+
+* CURRENTS
+* iu_ua is the bias block's current less the core's two legs, so it includes the start-up
+* detector's idle current (tens of nA).
 let ibua = ifinal*1e6
+let i0ua = vr/rcore*1e6
+let iuua = ibua - 2*i0ua
+let vrmv = vr*1e3
 echo "ibias_ua = $&ibua"
+echo "i0_ua = $&i0ua"
+echo "iu_ua = $&iuua"
+echo "vr_mv = $&vrmv"
+echo "n_slope = $&nslope"
 .endc
 .end

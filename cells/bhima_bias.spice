@@ -1,9 +1,10 @@
 .subckt bhima_bias vdd vss fm fm_b pbias
 
-* A beta multiplier whose K device is an lvt NMOS: I0 = (Vth,01v8 - Vth,lvt + n Vt ln K)/R. The
-* 0.1 V threshold step, nearly flat in temperature, dilutes the PTAT n Vt ln K (50 mV), so I0 stays
-* near flat over -20 to 85 C. A plain constant-gm core (K device nfet_01v8) ran 33% high at ff_hot.
-* The core runs at a fixed 0.37 uA (tt) in both modes; the mode switches the mirror that feeds the
+* A constant-gm beta multiplier: the diode MN1 and the K = 4 device MN2 are both nfet_01v8, so
+* I0 R = n Vt ln K (about 50 mV) and gm of MN1 follows 1/R. The bias holds gm constant, not the
+* current: I0 moves with Vt and R (-23% at ss_cold, +33% at ff_hot), so that the pair, near weak
+* inversion, keeps gm1 = Ipair/(n Vt) over temperature and process.
+* The core runs at a fixed 0.36 uA (tt) in both modes; the mode switches the mirror that feeds the
 * pbias diode. With fm and fm_b both low (break-before-make) the pfet half of the mirror's gate
 * stays on, so no node floats. Diffusion areas: single finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
@@ -14,35 +15,39 @@ XMP2a ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XMP2b ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CORE DIODE MN1
-XMN1a ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 0.1 uA a unit, weak inversion; l=4 for low DIBL against the mirror units at 1.2 V; 3.4 mV um on 16 um2 gives 0.85 mV
+XMN1a ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.09 uA a unit, weak inversion; l=4 for low DIBL against the mirror units at 1.2 V; 3.4 mV um on 16 um2 gives 0.85 mV
 XMN1b ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1c ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1d ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CORE K DEVICE MN2
-XMN2a pg ng nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ K = 4 (64 um against 16 um); lvt for the 0.1 V threshold step
-XMN2b pg ng nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2c pg ng nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2d pg ng nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2a pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ K = 4: 16 units equal to MN1's, for one matched array with MN1 and the mirror
+XMN2b pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2c pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2d pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2e pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2f pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2g pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2h pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2i pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2j pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2k pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2l pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2m pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2n pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2o pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2p pg ng nr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CORE RESISTOR
-* 16 segments of the kit's 0.69 um width (526 ohm + 471 ohm/um each) for a folded layout.
-XR1  nr  r1  vss sky130_fd_pr__res_high_po_0p69 l=53.5   $ 410 kOhm in all: I0 0.37 uA, Iu 2.0 / 0.30 uA at tt
-XR2  r1  r2  vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR3  r2  r3  vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR4  r3  r4  vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR5  r4  r5  vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR6  r5  r6  vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR7  r6  r7  vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR8  r7  r8  vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR9  r8  r9  vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR10 r9  r10 vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR11 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR12 r11 r12 vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR13 r12 r13 vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR14 r13 r14 vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR15 r14 r15 vss sky130_fd_pr__res_high_po_0p69 l=53.5
-XR16 r15 vss vss sky130_fd_pr__res_high_po_0p69 l=53.5
+* 8 equal segments of the kit's 0.69 um width (526 ohm + 471 ohm/um each), to fold side by side.
+XR1 nr  r1  vss sky130_fd_pr__res_high_po_0p69 l=36   $ 140 kOhm in all: I0 0.36 uA, Iu 2.0 / 0.30 uA at tt
+XR2 r1  r2  vss sky130_fd_pr__res_high_po_0p69 l=36
+XR3 r2  r3  vss sky130_fd_pr__res_high_po_0p69 l=36
+XR4 r3  r4  vss sky130_fd_pr__res_high_po_0p69 l=36
+XR5 r4  r5  vss sky130_fd_pr__res_high_po_0p69 l=36
+XR6 r5  r6  vss sky130_fd_pr__res_high_po_0p69 l=36
+XR7 r6  r7  vss sky130_fd_pr__res_high_po_0p69 l=36
+XR8 r7  vss vss sky130_fd_pr__res_high_po_0p69 l=36
 
 * MODE-SWITCHED MIRROR
 XMOL1 pdio ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ units equal to MN1's: 3 always on, 0.30 uA in low power
@@ -88,7 +93,7 @@ XMPU1 sd1 ng vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=
 XMPU2 sd2 ng sd1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU3 sd3 ng sd2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU4 sd  ng sd3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSD sd ng vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 8 units' width at l=4: sd falls once the core carries 6% of I0
+XMSD sd ng vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 8 units' width at l=4: sd falls once MN1 carries 3-6% of I0 (ss_cold to ff_hot)
 * An analog su left XMSU half on, so two inverters make it a logic level.
 XMIP1 sdb sd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ l=1 keeps the crossing current short-lived and small
 XMIN1 sdb sd  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

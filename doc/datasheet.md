@@ -87,15 +87,17 @@ The offset rows run at tt, ss_cold, ss_hot and ff_hot. The stretch rows are an o
 | Distortion of a full-scale sine (0.4 to 1.2 V) | -74.4 dB at 327 kHz | -74.1 dB at 32.7 kHz | tt; about -99 dB at a tenth of each frequency | model |
 | Mode-change kick of vout | 25-35 mV (change to fast) | 24-42 mV (change to low power) | five corners, after a long stay at an output extreme | extracted |
 | Recovery to 0.4 mV after a mode change | 0.92-1.21 us (to fast) | 2.60-3.67 us (to low power) | five corners | extracted |
-| Bias block current (core, Iu and start-up detector) | 2.31-3.20 uA | 0.90-1.24 uA | five corners, 1.7 V | extracted |
-| Start-up from a 1 us supply ramp | 2.9 us | 2.4 us | tt, 1.7 V | extracted |
-| Start-up from a 1 ms supply ramp | 0.82 ms | 0.80 ms | tt, 1.7 V, from the start of the ramp | extracted |
+| Bias block current (core, Iu and start-up detector) | 2.07-3.67 uA | 0.80-1.42 uA | five corners, 1.7 V | extracted |
+| Bias core current I0 | 0.277-0.478 uA (0.358 at tt) | same | five corners, 1.7 V | extracted |
+| Start-up from a 1 us supply ramp | 3.4 us | 1.9 us | tt, 1.7 V | extracted |
+| Start-up from a 1 ms supply ramp | 0.87 ms | 0.87 ms | tt, 1.7 V, from the start of the ramp | extracted |
 | Area, op-amp core | 10881 um2 | | bounding box | layout |
 | Area, divider with Cf | 5191 um2 | | bounding box | layout |
 
-The PSRR, noise and start-up ramp figures come from `signoff sim signoff/bhima.toml BENCH --corner
-tt` with the benches psrr, noise and startup (`--at ramp=1u` and `--at ramp=1m`), run on
-2026-12-25. The noise figures are small-signal estimates from .noise around the operating point,
+The PSRR and noise figures come from `signoff sim signoff/bhima.toml BENCH --corner tt` with the
+benches psrr and noise, run on 2026-12-25. The bias and start-up ramp figures come from the startup
+bench (`--at ramp=1e-6` and `--at ramp=1e-3`) on the constant-gm bias, which the table of rows above
+predates. The noise figures are small-signal estimates from .noise around the operating point,
 because ngspice has no periodic noise analysis and its devices are silent in transient. They are
 not the noise of a sampled value: the SAR's own switch and kT/C (45.5 uV rms on 2 pF) add to them.
 The divider is the largest single contributor, but the core's transistors together give about
@@ -104,16 +106,16 @@ per-device totals), and the 10 kOhm source and Rz most of the rest. Either way t
 stays above the sampling capacitor's kT/C.
 
 With a 1 ms ramp the bias current follows the supply and settles once the supply passes about
-1.36 to 1.39 V, so the figure measures the ramp rather than the start-up circuit.
+1.44 to 1.52 V, so the figure measures the ramp rather than the start-up circuit.
 
 ## Bias
 
-The bias is a beta multiplier whose K device is an lvt NMOS, so its current is a threshold step
-plus a PTAT term, both over a res_high_po resistor: I0 = (Vth,01v8 - Vth,lvt + n Vt ln K)/R. The
-threshold step (about 0.1 V, nearly flat in temperature) dilutes the PTAT term, so the current stays
-near flat over -20 to 85 C. It is not a constant-gm bias: gm of the pair follows the current and the
-process. Over the five corners the bias block's current moves from -15% to +18% of its tt value. A
-start-up detector injects current until the core runs, then turns off.
+The bias is a constant-gm beta multiplier. Its diode and its K = 4 device are both nfet_01v8 over
+a res_high_po resistor, so I0 R = n Vt ln K and gm of the core devices follows 1/R. The bias holds
+gm constant, not the current. The input pair, near weak inversion, has gm1 = Ipair/(n Vt), which
+then follows 1/R over temperature and process, while the core current moves from -23% (ss_cold) to
++34% (ff_hot) of its 0.358 uA at tt. The startup bench reads n = 1.37 to 1.40 over the five
+corners. A start-up detector injects current until the core runs, then turns off.
 
 ## Mode controller
 

@@ -137,6 +137,29 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     gave 32 mV but 3.5 us, so the smaller resistor stays. Start-up at ss_cold is unchanged
     (77-83 us).
 
+42. **A threshold-step reference in place of a constant-gm bias.** Item 7's lvt K device held the
+    current near flat, but the pair's gm then followed that current instead of 1/R. Fix: MN2 is
+    16 nfet_01v8 units equal to MN1's (K = 4), so I0 R = n Vt ln K, about 50 mV where the lvt
+    core had 150 mV. R is 8 equal segments of 36 um (140 kOhm, from 410 kOhm) for the same tt
+    currents: I0 0.358 uA, supply 86.6 uA fast and 14.4 uA low power (86.0 and 14.3 before).
+    - I0 now moves from -23% (ss_cold) to +34% (ff_hot), which the start-up bench's +-30% guard
+      on the tt current would refuse. The bench judges the constant-gm law at the run's
+      temperature instead: n = v(nr)/(Vt ln 4) must lie within 1 to 2, and reads 1.37-1.40 over
+      the five corners. A dead core gives 0.
+    - Start-up takes 81-86 us from the 100 us ramp, 1.9-4.3 us from a 1 us ramp and 846-895 us
+      from a 1 ms ramp (new rows), both modes, five corners. XMSD trips at 3-6% of I0. Without
+      XMSU the core stays dead at ss_cold and is still short of the law at tt when the run ends.
+    - Settling, headroom and the loop moved little: 0.49-0.52 us and 3.37-4.15 us at ss_cold and
+      ss_hot, headroom 71.2 and 67.1 mV at fs_hot, phase margin 79.4 deg or more and loop gain
+      55.5 dB or more at ff_hot and ss_cold.
+    - The offset rows at tt read 1.60 and 1.66 mV sigma. The bias adds no offset: with the core's
+      mismatch draws held (the bias instanced after the core in a scratch copy) the old and new
+      bias give the same 0.993 mV, and a 7% change of Iu moves the offset by 3 uV. The bias's new
+      instance list (16 K units, 8 segments) shifts the draws that the core's devices get, and 100 samples give 1.21 mV (1.14 mV
+      with the old bias), so the core's sigma is too close to 1.5 mV for a 30-sample row to hold
+      under every draw. This is left open. The cure is in the core, a larger pair and mirror
+      (about 1.2x the area, which adds to C_fb).
+
 ## Mode receiver (bhima_mode)
 
 10. **Pull-down model bin.** nfet_01v8 w=0.42 l=20 stops ngspice at ss (as item 4). Fix: 20 x l=16.
