@@ -7,7 +7,9 @@ from drawing import (
 
 # ---- BHIMA_CORE
 PAIR_ORDER = ["ABBA", "BAAB"]  # row 1 (upper), row 2
-MIRROR_ORDER = "ABBAAB"  # A = XMN1..3 (d1), B = XMN4..6 (o1)
+MIRROR_ORDER = "ABBA"  # each row's drain strips: A = d1 (XMN1..3), B = o1 (XMN4..6)
+MIRROR_ROWS = (2.0, 10.6, 19.2)
+UP = 14.0  # the pair, tail and load rows sit above the mirror's three rows
 
 X_S, X_D1, X_INN = 1.0, 2.2, 3.4  # trunks left of the pair
 X_VREP, X_O1, X_INP, X_PB = 68.3, 69.5, 70.7, 71.9  # trunks between the stages
@@ -18,12 +20,12 @@ def draw(layout):
     cell = layout.create_cell("bhima_core")
 
     # INPUT STAGE, N-WELL: PAIR ROWS AND TAIL
-    rect(cell, "nwell", 4.62, 15.02, 68.21, 39.98)
-    tap_ring(cell, 4.8, 15.2, 68.03, 39.8, "n")
+    rect(cell, "nwell", 4.62, 15.02 + UP, 68.21, 39.98 + UP)
+    tap_ring(cell, 4.8, 15.2 + UP, 68.03, 39.8 + UP, "n")
     # The pair's strips carry met1 only at the bus taps, to keep met1 off the gate edges: every
     # fF on inn (fb) slows the loop's settling.
     pair_x = 6.5
-    for order, y0 in zip(PAIR_ORDER, (25.5, 17.2)):
+    for order, y0 in zip(PAIR_ORDER, (25.5 + UP, 17.2 + UP)):
         tags = ["d"] + ["t" if side == "A" else "b" for side in order for _ in range(6)] + ["d"]
         row = mos_row(cell, pair_x, y0, 6, 2, tags, "p", lvt=True, pad_side="t", taps=[y0 + 1, y0 + 3, y0 + 5])
         st = row["strips"]
@@ -45,11 +47,11 @@ def draw(layout):
         bar_out(cell, last_b, 66.9, row["bar"]["b"])
         hline(cell, 66.9, X_INP, row["bar"]["b"])
         drop(cell, X_INP, row["bar"]["b"])
-    trunk(cell, X_INN, 17.2 + 6 + BAR_GAP + BAR / 2, 25.5 + 6 + BAR_GAP + BAR / 2)
-    trunk(cell, X_INP, 17.2 - BAR_GAP - BAR / 2, 25.5 - BAR_GAP - BAR / 2)
+    trunk(cell, X_INN, 17.2 + UP + 6 + BAR_GAP + BAR / 2, 25.5 + UP + 6 + BAR_GAP + BAR / 2)
+    trunk(cell, X_INP, 17.2 + UP - BAR_GAP - BAR / 2, 25.5 + UP - BAR_GAP - BAR / 2)
 
     # tail: 20 fingers (XMT1..4), dummies, then XMRP on the dummy's vdd strip
-    tail_y = 33.8
+    tail_y = 33.8 + UP
     tags = ["d"] + ["t"] * 20 + ["d", "t"]
     tail = mos_row(cell, 9.94, tail_y, 4, 2, tags, "p", lvt=True, pad_side="b")
     st = tail["strips"]
@@ -62,34 +64,35 @@ def draw(layout):
     bar_out(cell, tail["gates"][-1][1], 66.9, tail["bar"]["t"])
     hline(cell, 66.9, X_PB, tail["bar"]["t"])
     drop(cell, X_PB, tail["bar"]["t"])
-    trunk(cell, X_S, 18.2, tail_y + 3)
+    trunk(cell, X_S, 18.2 + UP, tail_y + 3)
 
-    # MIRROR, PTAP RING
-    tap_ring(cell, 11.55, 0.0, 61.3, 14.2, "p")
-    mir_y = 2.0
-    tags = ["d"] + ["t"] * 12 + ["d"]
-    mirror = mos_row(cell, 13.25, mir_y, 10, 3, tags, "n", lvt=True, pad_side="b")
-    st = mirror["strips"]
-    bus(cell, [st[k] for k in range(1, 14, 2)] + [st[0], st[14]], mir_y + 2, x1=11.8, x2=61.05)
-    for x in (11.8, 61.05):
-        via1(cell, x, mir_y + 2)
-    drain = {"A": [], "B": []}
-    for k in range(2, 13, 2):
-        drain[MIRROR_ORDER[(k - 2) // 2]].append(st[k])
-    bus(cell, drain["A"], mir_y + 5, x1=X_D1)
-    bus(cell, drain["B"], mir_y + 8, x2=X_O1)
-    drop(cell, X_D1, mir_y + 5)
-    drop(cell, X_O1, mir_y + 8)
-    bar_out(cell, mirror["gates"][1][0], 12.8, mirror["bar"]["t"])
-    hline(cell, 12.8, X_D1, mirror["bar"]["t"])
-    drop(cell, X_D1, mirror["bar"]["t"])
-    trunk(cell, X_D1, mir_y + 5, 25.5 + 3)
+    # MIRROR, PTAP RING: three rows of ABBA finger pairs, each side 12 fingers
+    tap_ring(cell, 11.55, 0.0, 61.3, 14.2 + UP, "p")
+    for mir_y in MIRROR_ROWS:
+        tags = ["d"] + ["t"] * 8 + ["d"]
+        mirror = mos_row(cell, 13.25, mir_y, 7, 4.2, tags, "n", lvt=True, pad_side="t",
+                         taps=[mir_y + 1.2, mir_y + 3.5, mir_y + 5.8])
+        st = mirror["strips"]
+        bus(cell, [st[k] for k in range(1, 10, 2)] + [st[0], st[10]], mir_y + 1.2, x1=11.8, x2=61.05)
+        for x in (11.8, 61.05):
+            via1(cell, x, mir_y + 1.2)
+        drain = {"A": [], "B": []}
+        for k in range(2, 9, 2):
+            drain[MIRROR_ORDER[(k - 2) // 2]].append(st[k])
+        bus(cell, drain["A"], mir_y + 3.5, x1=X_D1)
+        bus(cell, drain["B"], mir_y + 5.8, x2=X_O1)
+        drop(cell, X_D1, mir_y + 3.5)
+        drop(cell, X_O1, mir_y + 5.8)
+        bar_out(cell, mirror["gates"][1][0], 12.8, mirror["bar"]["t"])
+        hline(cell, 12.8, X_D1, mirror["bar"]["t"])
+        drop(cell, X_D1, mirror["bar"]["t"])
+    trunk(cell, X_D1, MIRROR_ROWS[0] + 3.5, 25.5 + UP + 3)
 
     # SECOND STAGE: PMOS LOAD ROWS IN THEIR OWN N-WELL
-    rect(cell, "nwell", 73.62, 15.02, 128.05, 35.98)
-    tap_ring(cell, 73.8, 15.2, 127.87, 35.8, "n")
+    rect(cell, "nwell", 73.62, 15.02 + UP, 128.05, 35.98 + UP)
+    tap_ring(cell, 73.8, 15.2 + UP, 127.87, 35.8 + UP, "n")
     load_bars = []
-    for y0 in (29.8, 23.5, 17.2):
+    for y0 in (29.8 + UP, 23.5 + UP, 17.2 + UP):
         tags = ["d"] + ["t"] * 20 + ["d"]
         row = mos_row(cell, 75.5, y0, 4, 2, tags, "p", lvt=True, pad_side="b")
         st = row["strips"]
@@ -104,9 +107,9 @@ def draw(layout):
     trunk(cell, X_PB, min(load_bars), tail["bar"]["t"])
 
     # vdd: the two n-well rings joined under the trunks
-    hline(cell, 67.78, 74.05, 15.45)
+    hline(cell, 67.78, 74.05, 15.45 + UP)
     for x in (67.78, 74.05):
-        via1(cell, x, 15.45)
+        via1(cell, x, 15.45 + UP)
 
     # CS STAGE, PTAP RING
     tap_ring(cell, 73.8, 0.0, 105.87, 14.2, "p")
@@ -132,7 +135,7 @@ def draw(layout):
     # NULLING RESISTOR: RZA from o1 to n1, RZB from n1 to z
     rza_bottom, rza_top = res_high_po(cell, 70.0, -2.0 - 8.9 - 2 * RES_HEAD, 8.9)
     rzb_bottom, rzb_top = res_high_po(cell, 72.7, -2.0 - 20.2 - 2 * RES_HEAD, 20.2)
-    trunk(cell, X_O1, -3.0, 25.5 + 5)
+    trunk(cell, X_O1, -3.0, 25.5 + UP + 5)
     via_stack(cell, X_O1, -3.0, "met1", "met3", TRUNK, TRUNK)
     hline(cell, X_O1, 70.6, -3.0, "met1")
     vline(cell, 70.65, rza_bottom.center().y, -25.3, "met1")
@@ -199,14 +202,14 @@ def draw(layout):
     rect(cell, "met3", 45.0, -37.0, 76.0, -27.0)
     rect(cell, "met3", 117.5, -3.3, X_VOUT + TRUNK / 2, -2.3)
     vout = trunk(cell, X_VOUT, -3.0, cs_y + 5)
-    trunk(cell, X_VOUT, cs_y + 5, 29.8 + 3)
+    trunk(cell, X_VOUT, cs_y + 5, 29.8 + UP + 3)
 
     # PORTS
-    port(cell, "met1", db.DBox(4.8, 15.2, 5.3, 39.8), "vdd")
+    port(cell, "met1", db.DBox(4.8, 15.2 + UP, 5.3, 39.8 + UP), "vdd")
     port(cell, "met1", db.DBox(11.55, 0.0, 12.05, 14.2), "vss")
-    port(cell, "met3", db.DBox(X_INN - 0.3, 24.0, X_INN + 0.3, 32.0), "inn")
-    port(cell, "met3", db.DBox(X_INP - 0.3, 17.0, X_INP + 0.3, 24.8), "inp")
-    port(cell, "met3", db.DBox(X_PB - 0.3, 23.0, X_PB + 0.3, 37.0), "pbias")
+    port(cell, "met3", db.DBox(X_INN - 0.3, 24.0 + UP, X_INN + 0.3, 32.0 + UP), "inn")
+    port(cell, "met3", db.DBox(X_INP - 0.3, 17.0 + UP, X_INP + 0.3, 24.8 + UP), "inp")
+    port(cell, "met3", db.DBox(X_PB - 0.3, 23.0 + UP, X_PB + 0.3, 37.0 + UP), "pbias")
     port(cell, "met3", vout, "vout")
     port(cell, "met2", fm, "fm")
     port(cell, "met2", fm_b, "fm_b")

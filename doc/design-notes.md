@@ -76,6 +76,21 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     wire load the schematic had assumed; with Cf left where the schematic had it, fast settling
     at ss_hot went from 0.585 us (schematic) to 0.703 us (extracted). Item 26 re-centres Cf.
 
+44. **Offset sigma too close to its limit for a 30-sample row.** With the constant-gm bias
+    (item 42) the offset rows read 1.60 mV (fast) and 1.66 mV (low power) at tt: the new bias's
+    instance list moved the mismatch draws that the core's devices get, and the 30 samples held
+    two draws of 4.3 and 3.0 sigma. Over 300 samples at tt (`signoff sim signoff/bhima.toml offset
+    --samples 300`, extracted core) the sigma is 1.09 mV, so 30 samples can land over 1.5 mV. With
+    the pair made 100 times larger in a scratch copy the sigma falls only to 0.73 mV: the mirror
+    gives about as much as the pair (0.81 mV). Fix: the mirror doubled in area at the same W/L (each
+    instance w=28 l=4.2 nf=4, from w=20 l=3 nf=2), drawn as three rows of ABBA finger pairs in the
+    ring's old width, which raises the pair, tail and load rows by 14 um. Over 300 samples on the
+    schematic core 0.962 mV (1.09 before); the 30-sample rows on the extracted core read
+    0.866-0.898 mV at the four offset corners in both modes, so the 1.0 mV stretch is met too.
+    Headroom at fs_hot stays 71.2 and 67.2 mV; phase margin at ff_hot falls by about 5 deg to
+    74.7 deg (the mirror's doublet moves down with its gate capacitance); fast settling reads
+    0.553 us at ss_hot. The core is now 129.1 x 98.3 um (12688 um2, from 10881).
+
 ## Divider (bhima_divider)
 
 6. **Lead capacitor.** Without Cf the loop's phase margin was 54 deg (Cc 5 pF, tt): the pole of
@@ -157,15 +172,14 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
       bias give the same 0.993 mV, and a 7% change of Iu moves the offset by 3 uV. The bias's new
       instance list (16 K units, 8 segments) shifts the draws that the core's devices get, and 100 samples give 1.21 mV (1.14 mV
       with the old bias), so the core's sigma is too close to 1.5 mV for a 30-sample row to hold
-      under every draw. This is left open. The cure is in the core, a larger pair and mirror
-      (about 1.2x the area, which adds to C_fb).
+      under every draw. The cause is mended in the core's mirror (item 44).
 
 ## Mode receiver (bhima_mode)
 
 10. **Pull-down model bin.** nfet_01v8 w=0.42 l=20 stops ngspice at ss (as item 4). Fix: 20 x l=16.
 11. **Schmitt falling threshold low.** First 0.57 V (hysteresis 450 mV) with a strong feedback
     PMOS; with P1/P2 widened and P3 at l=8: 0.73 V at tt, 0.62 V at ss_cold (rising 1.02-1.07 V).
-42. **Implant and npc spacing in the first drawing.** The first bhima_mode layout failed DRC in
+43. **Implant and npc spacing in the first drawing.** The first bhima_mode layout failed DRC in
     three places. The long-L row's gate-bar npc sat 0.18 um from the pull-down stack's (npc.2 asks
     0.27 um), the Schmitt rows 0.6 um apart left 0.35 um between neighbouring rows' implants (nsdm.1 and
     psdm.1 ask 0.38 um),
