@@ -13,6 +13,10 @@ XCORE vdd 0 vin fb vx pbias fm fm_b bhima_core
 XDIV  vout fb 0 bhima_divider
 Vprobe vx vout dc 0 ac 1
 Iprobe 0 vx dc 0 ac 0
+
+* pbias is held in AC, so that its path from vout (the load's gate-drain capacitance) stays out of
+* the op-amp's and the divider's figures. It leaves the operating point alone.
+CHOLD pbias vdd 1
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
 .control

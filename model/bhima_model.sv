@@ -9,30 +9,30 @@ module bhima_model #(
     parameter real A0_FAST        = 3934.2,      // V/V at vout = 0.8 V
     parameter real A0_BOTTOM_FAST = 3379.6,      // V/V at vout = 0.4 V
     parameter real A0_TOP_FAST    = 3962.7,      // V/V at vout = 1.2 V
-    parameter real GBW_FAST       = 7.1089e6,    // Hz
-    parameter real P2_FAST        = 34.956e6,    // Hz
+    parameter real GBW_FAST       = 7.1176e6,    // Hz
+    parameter real P2_FAST        = 35.609e6,    // Hz
     parameter real SR_RISE_FAST   = 5.1414e6,    // V/s
     parameter real SR_FALL_FAST   = 5.8621e6,    // V/s
     parameter real VOS_FAST       = 0.3416e-3,   // V, input-referred
     parameter real R1_FAST        = 200.00e3,    // ohm, vout to fb
     parameter real R2_FAST        = 200.00e3,    // ohm, fb to ground
-    parameter real CF_FAST        = 0.4974e-12,  // F, across R1
-    parameter real CFB_FAST       = 0.5906e-12,  // F, on fb besides Cf
-    parameter real CX_FAST        = 0.1208e-12,  // F, the share of CFB that returns to vin
+    parameter real CF_FAST        = 0.5036e-12,  // F, across R1
+    parameter real CFB_FAST       = 0.5944e-12,  // F, on fb besides Cf
+    parameter real CX_FAST        = 0.1219e-12,  // F, the share of CFB that returns to vin
     // LOW-POWER MODE
     parameter real A0_LP          = 1603.5,
     parameter real A0_BOTTOM_LP   = 1566.3,
     parameter real A0_TOP_LP      = 1478.4,
-    parameter real GBW_LP         = 0.77179e6,
-    parameter real P2_LP          = 4.8237e6,
+    parameter real GBW_LP         = 0.77731e6,
+    parameter real P2_LP          = 5.0874e6,
     parameter real SR_RISE_LP     = 0.47949e6,
     parameter real SR_FALL_LP     = 0.53698e6,
     parameter real VOS_LP         = 0.5573e-3,
     parameter real R1_LP          = 200.00e3,
     parameter real R2_LP          = 200.00e3,
-    parameter real CF_LP          = 0.4974e-12,
-    parameter real CFB_LP         = 0.4812e-12,
-    parameter real CX_LP          = 0.0426e-12,
+    parameter real CF_LP          = 0.5036e-12,
+    parameter real CFB_LP         = 0.4848e-12,
+    parameter real CX_LP          = 0.0432e-12,
     // MODE CHANGE
     // The model bench does not measure these. Both changes first push vout up: by 28.7 mV to fast
     // and 32.9 mV to low power in the acquire bench under the controller at tt (extracted core and

@@ -263,3 +263,54 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     each hold of the slew run (a first check on the whole swing, 0.8 V +-2%, stopped ff_hot,
     whose 23 mV overshoot is no fault); the PSRR deck reads its points by index and prints only from a working
     circuit; the noise deck writes the totals only then. The figures at tt did not move.
+
+## Model tail at the slow corners
+
+42. **A pbias path in the model that did not hold at every corner.** The settle bench now prints
+    pbias's kick and decay at every corner (3.82 mV and 0.39 us at ss_cold in fast mode, on the
+    extracted core and divider). We gave the model a pbias state, p' = c vout' - p/tau, with c and
+    tau fitted to v(pbias) of the same corner's settle run (c 0.0129-0.0144, tau 0.32-0.34 us in
+    fast mode at tt and ss_cold), and a gain from pbias to vout read from an AC run with a source
+    in series with the core's pbias, g = H (1 + T) at 1/(2 pi tau) (-0.24 at tt, -0.16 at
+    ss_cold). Two placements were run with the model bench (`signoff sim signoff/bhima.toml model`):
+    - g p added inside the loop, at the output stage: settle_err_pct 16.1% at ss_cold (14.3%
+      without the path), because the model then settles faster still.
+    - g p added after the loop: 0.11% at ss_cold but 16.7% at tt.
+    The late tail of the transistors' step does not follow pbias alone. Its ratio to pbias's
+    departure, taken where vout is within 0.5 mV of its end, is -0.16 at ss_cold but +0.11 at tt,
+    and it moves with the window (+0.03 within 0.2 mV, -0.01 within 0.05 mV at tt). The model
+    therefore keeps no pbias path, and the model_settle goal of 5% stays open in signoff/pending.
+    The circuit's tail was not mended either: a bypass that holds pbias within 1 mV would stretch
+    the change to low power past the controller's wait.
+43. **pbias read twice, and a tail that is neither pbias nor the idle plate.** We cut each slow
+    path in the settle deck by hand (extracted core and divider, fast mode, the deck's own
+    settle_us) to see which one the model lacks:
+
+    | Settle deck, fast mode | tt (us) | ss_cold (us) |
+    |---|---|---|
+    | as drawn | 0.476 | 0.470 |
+    | CCB's vout plate on a copy of vout (zb's charge not drawn from vout) | 0.474 | 0.468 |
+    | replica's gate on a frozen copy of pbias | 0.476 | 0.470 |
+    | tail's gates on a frozen copy of pbias | 0.532 | 0.427 |
+    | load's gates on a frozen copy of pbias | 0.357 | 0.584 |
+    | every pbias gate frozen | 0.484 | 0.480 |
+    | every pbias gate frozen, CCB's plate on the copy | 0.482 | 0.478 |
+    | model (model bench, as it was) | 0.478 | 0.403 |
+
+    pbias reaches vout by two paths of opposite sign, the tail (through the pair's source and
+    gate capacitance into fb) and the load, which nearly cancel: together they move settling by
+    0.01 us at both corners. The idle plate zb moves it by 0.002 us. With both cut the transistors
+    still take 0.478 us at ss_cold, so the model's 0.403 us misses something else. A 10 mV input
+    step with the same cuts leaves -0.128% of the step at 1.5 us against the model's -0.047%, so
+    the difference is small-signal. The loop run's v(fb)/v(vout) rises from 0.500 at DC to 0.504
+    at 200 kHz before the Cf doublet takes it to 0.484 at 3-5 MHz, while the divider alone is flat
+    within 0.01% up to 1 MHz. Without the 2.3 fF of wiring between the pair's inn gate and o1 in
+    the extracted core, the rise is 0.5007 at 100 kHz: o1 swings with the first stage's gain, so
+    this coupling makes fb depend on the op-amp's inside, which the lumped divider cannot hold.
+
+    Fix (partial): the loop runs of the model bench hold pbias in AC (1 F to vdd), because the
+    loop gain and the feedback node otherwise carry pbias's path, which the step then follows
+    differently. settle_err_pct moved from 14.26% to 10.43% at ss_cold and from 11.02% to 5.93%
+    at ss_hot (doc/model.md has every corner). The rest is open. Removing the 2.3 fF in both the
+    fit and the settle deck gave 0.455 us against 0.488 us at ss_cold (7%), so an o1 term in fb's
+    balance, and o1 in the model, is the next step. It was not started.

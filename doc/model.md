@@ -49,15 +49,15 @@ missing name, or a value that is not a number stops the run. DT is fixed at elab
 | A0 (vout 0.8 V) | V/V | 3934 | 1604 |
 | A0_BOTTOM (vout 0.4 V) | V/V | 3380 | 1566 |
 | A0_TOP (vout 1.2 V) | V/V | 3963 | 1478 |
-| GBW | MHz | 7.109 | 0.772 |
-| P2 | MHz | 34.96 | 4.824 |
+| GBW | MHz | 7.118 | 0.777 |
+| P2 | MHz | 35.61 | 5.087 |
 | SR_RISE | V/us | 5.141 | 0.479 |
 | SR_FALL | V/us | 5.862 | 0.537 |
 | VOS | mV | 0.342 | 0.557 |
 | R1, R2 | kOhm | 200.0, 200.0 | 200.0, 200.0 |
-| CF | pF | 0.497 | 0.497 |
-| CFB | pF | 0.591 | 0.481 |
-| CX | pF | 0.121 | 0.043 |
+| CF | pF | 0.504 | 0.504 |
+| CFB | pF | 0.594 | 0.485 |
+| CX | pF | 0.122 | 0.043 |
 
 KICK_TO_FAST (28.7 mV) and KICK_TO_LP (32.9 mV) are the acquire bench's first excursions at tt
 under the controller, on the extracted core and divider. The model bench does not measure them and
@@ -70,7 +70,8 @@ The bench is one command (`python3 benches/model.py`, bench `model` in signoff/b
 signoff runs once a corner. In that run it simulates, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
 - benches/model_loop.sp in each mode at vin 0.2, 0.4 and 0.6 V: Tian's loop gain T, the node
-  voltages of the same run, and a closed-loop AC run with the input driven;
+  voltages of the same run, and a closed-loop AC run with the input driven, all with pbias held
+  in AC;
 - benches/model_slew.sp in each mode: vin 0.2 -> 0.6 -> 0.2 V;
 - benches/settle.sp in fast mode, the same deck as the settle rows.
 
@@ -82,24 +83,32 @@ the fast-mode value). The slew rates are the steepest 20 ns (low power 100 ns) o
 Vos is vout/A0 less v(vin) - v(fb) at the operating point. The bench then builds the model in
 Verilator, steps it from 0.3 to 0.5 V (5 ns edge at 1 us) in both modes, and prints
 settle_err_pct = 100 |t_model - t_tr| / t_tr for fast mode, with settling to 0.4 mV of the mean of
-the last 1 us, timed from the input's 50% point as in the settle bench. The measurements are in
+the last 1 us, timed from the input's 50% point as in the settle bench.
+
+pbias is held in the loop runs because the output reaches it through the load's gate-drain
+capacitance, and from there returns to vout through the load and to fb through the tail. In AC
+that path bends T and v(fb)/v(vout) below 1 MHz and so moves the fitted GBW, p2 and divider, while
+in the step its two returns nearly cancel (design notes, item 43). The model has no pbias path.
+
+The measurements are in
 benches/meas/model_fit.py, with their tests in tests/test_model_fit.py; tests/test_model.py holds
 the model to known answers and to bad parameter files.
 
 Results of `signoff sim signoff/bhima.toml model --corner CORNER` at each corner (model figures
 fitted on the extracted core and divider; "transistors" is that run's settle deck):
 
-| Corner | settle_err_pct | fast settling, model (us) | fast settling, transistors (us) | low-power settling, model (us) | GBW fast / lp (MHz) | p2 fast / lp (MHz) | SR rise fast / lp (V/us) | pm fast / lp, model (deg) | pm fast / lp, transistors (deg) | Cf, C_fb, Cx fast (pF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.42 | 0.478 | 0.476 | 2.93 | 7.11 / 0.772 | 35.0 / 4.82 | 5.14 / 0.479 | 82.7 / 85.7 | 83.1 / 85.1 | 0.497, 0.591, 0.121 |
-| ss_cold | 14.26 | 0.403 | 0.470 | 3.87 | 6.02 / 0.603 | 49.2 / 4.52 | 3.87 / 0.349 | 85.9 / 86.9 | 86.1 / 86.4 | 0.526, 0.565, 0.087 |
-| ss_hot | 11.02 | 0.4725 | 0.531 | 4.16 | 4.95 / 0.542 | 25.9 / 2.85 | 3.81 / 0.354 | 83.7 / 85.8 | 83.8 / 84.7 | 0.581, 0.640, 0.129 |
-| ff_hot | 1.55 | 0.444 | 0.451 | 2.16 | 8.55 / 0.997 | 27.3 / 4.95 | 7.01 / 0.670 | 78.7 / 83.8 | 79.2 / 83.3 | 0.449, 0.602, 0.159 |
-| fs_hot | 2.73 | 0.527 | 0.513 | 2.91 | 6.43 / 0.761 | 27.4 / 4.24 | 5.31 / 0.514 | 81.5 / 85.2 | 81.8 / 84.5 | 0.513, 0.632, 0.160 |
+| Corner | settle_err_pct | before pbias was held (%) | fast settling, model (us) | fast settling, transistors (us) | low-power settling, model (us) | GBW fast / lp (MHz) | p2 fast / lp (MHz) | SR rise fast / lp (V/us) | pm fast / lp, model (deg) | pm fast / lp, transistors (deg) | Cf, C_fb, Cx fast (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.47 | 0.42 | 0.469 | 0.476 | 2.92 | 7.12 / 0.777 | 35.6 / 5.09 | 5.14 / 0.479 | 82.9 / 86.0 | 83.2 / 85.4 | 0.504, 0.594, 0.122 |
+| ss_cold | 10.43 | 14.26 | 0.421 | 0.470 | 3.86 | 6.04 / 0.607 | 50.6 / 4.90 | 3.87 / 0.349 | 86.0 / 87.2 | 86.3 / 86.7 | 0.530, 0.566, 0.088 |
+| ss_hot | 5.93 | 11.02 | 0.4995 | 0.531 | 4.17 | 4.96 / 0.546 | 26.4 / 3.01 | 3.81 / 0.354 | 83.8 / 86.2 | 84.0 / 85.0 | 0.585, 0.641, 0.130 |
+| ff_hot | 1.66 | 1.55 | 0.4435 | 0.451 | 2.15 | 8.55 / 1.00 | 27.7 / 5.10 | 7.01 / 0.670 | 78.9 / 84.0 | 79.4 / 83.5 | 0.454, 0.605, 0.161 |
+| fs_hot | 1.07 | 2.73 | 0.5185 | 0.513 | 2.90 | 6.44 / 0.766 | 27.9 / 4.40 | 5.31 / 0.514 | 81.7 / 85.4 | 82.0 / 84.6 | 0.518, 0.634, 0.161 |
 
-The model_settle row (at most 15%) holds at every corner, with 0.7 points to spare at ss_cold. The
-model is the faster one at both slow corners, where a slow relaxation of fb after the step is not
-in the lumped divider (design notes, item 35). Each corner's bench takes 47-51 s on one core, of
+The model_settle row (at most 15%) holds at every corner, with 4.6 points to spare at ss_cold.
+The model is still the faster one at both slow corners. The part left is small-signal: about 2.3 fF
+of wiring between the pair's inn gate and o1 lets the first stage's output into fb, which the
+lumped divider cannot hold (design notes, item 43). Each corner's bench takes 47-51 s on one core, of
 which 11-12 s is the Verilator build.
 
 The project row model_gbw_fast holds the fitted fast-mode GBW to the design budget of 5 MHz at tt
