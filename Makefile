@@ -18,7 +18,7 @@ test:
 tt: layout cosim
 	signoff sim signoff/bhima.toml acquire --corner tt
 
-DRAWN := bhima_core bhima_divider bhima_mode
+DRAWN := bhima_core bhima_divider bhima_mode bhima_bias
 layout:
 	@for block in $(DRAWN); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
 

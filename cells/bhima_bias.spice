@@ -103,14 +103,4 @@ XMIN2 su  sdb vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=1 ad=0.1218 as=0.1218
 * START-UP INJECTOR
 XMSU pg su ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ pulls pg down and feeds ng; off at Vgs -0.5 V once running
 
-* WIRE LOADS
-* Estimated for the schematic; they go once the block is drawn.
-C1 pbias vss 50f
-C2 ng    vss 20f
-C3 pg    vss 20f
-C4 nr    vss 10f
-C5 sd    vss 10f
-C7 su    vss 10f
-C6 nsw   vss 10f
-
 .ends bhima_bias
