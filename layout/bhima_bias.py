@@ -110,6 +110,8 @@ def draw(layout):
     # ---- RESISTORS
     # Core string R1..R8 (rows 1-8) between two dummies, then the filter pieces (rows 10-14), all
     # 0.69 um wide, laid on their side: the child's bottom end is the right end here.
+    # XRF is five series pieces of l=35.4, which LVS merges into its l=177. Their four extra heads
+    # add about 2.1 kOhm (2.5%) to the 83.9 kOhm that the schematic simulates.
     child, pads = resistors(layout)
     turn = db.DCplxTrans(1, 90, False, X_RES + RES_L + 4.16, Y_RES)
     cell.insert(db.DCellInstArray(child.cell_index(), turn))

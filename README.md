@@ -9,8 +9,9 @@ compensation (Cc 3.5 pF / 6.0 pF, with the nulling resistor) together, so bandwi
 follow the current: fast mode for 1 us acquisitions, low-power mode for 8 us ones.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices (cells/), simulated in
-ngspice. The op-amp core and the divider are drawn by one klayout.db script (layout/) and
-extracted with Magic. The mode controller is synthesisable SystemVerilog (rtl/).
+ngspice. The op-amp core, the divider, the mode receiver and the bias are each drawn by one
+klayout.db script (layout/) and extracted with Magic. The mode controller is synthesisable
+SystemVerilog (rtl/).
 
 ```
    fast ──► bhima_mode (Schmitt, pull-down, break-before-make) ── fm, fm_b ──┬─────────────┐

@@ -118,6 +118,22 @@ then follows 1/R over temperature and process, while the core current moves from
 +34% (ff_hot) of its 0.358 uA at tt. The startup bench reads n = 1.37 to 1.40 over the five
 corners. A start-up detector injects current until the core runs, then turns off.
 
+The bias is drawn (85.9 x 42.0 um) and signed off alone by `signoff run signoff/bhima_bias.toml`
+(SIGNOFF PASS, Magic and KLayout DRC, netgen LVS). MN1, MN2 and the 20 mirror units are one array of
+w = 4 um, l = 4 um fingers with dummies, MN1 at its centre. The core's eight resistor segments lie
+side by side between two dummies, and the filter resistor is drawn as five series pieces of l = 35.4
+um beside pbias's exit, whose four extra heads add about 2.1 kOhm (2.5%) to its 83.9 kOhm. The bench
+powers the bias up from 0 V into the 81 units of gate that pbias drives in the buffer and reads Iu,
+the current of the pbias diode's two units, after 60 us. The band is the constant-gm spread of I0
+over the corners (-25% to +35%) and 5% of mirror error either way around the design values of 2.0
+and 0.30 uA.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Iu, fast mode | 1.4-2.85 uA | 2.017 | 1.526 | 2.008 | 2.734 | 2.298 | extracted |
+| Iu, low power | 0.21-0.43 uA | 0.307 | 0.234 | 0.307 | 0.412 | 0.346 | extracted |
+| I0 (printed) | | 0.362 | 0.277 | 0.362 | 0.486 | 0.416 | extracted |
+
 ## Mode receiver
 
 bhima_mode turns the mode pin into fm and fm_b. The pin enters a Schmitt trigger, and a stack of

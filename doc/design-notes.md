@@ -160,6 +160,13 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
       under every draw. This is left open. The cure is in the core, a larger pair and mirror
       (about 1.2x the area, which adds to C_fb).
 
+43. **First DRC run of the bias.** Both decks flagged lvtn.2 and nsdm.1 between the start-up
+    inverter columns and XMSD, whose implants came 0.14-0.36 um apart (0.38 um asked), and
+    contact rules (licon.2, ct.1_b, mcon.2) along the n-well ring's right side. The vdd rail at
+    39.695 um left that strip an odd number of 5 nm steps long, so its centred contact array
+    snapped to 0.175 um cuts. Fix: one nsdm and one lvtn shape over the columns, and the rail on
+    the 10 nm grid. Both decks are then clean and netgen matched the layout at once.
+
 ## Mode receiver (bhima_mode)
 
 10. **Pull-down model bin.** nfet_01v8 w=0.42 l=20 stops ngspice at ss (as item 4). Fix: 20 x l=16.
