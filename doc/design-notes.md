@@ -174,6 +174,13 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
       with the old bias), so the core's sigma is too close to 1.5 mV for a 30-sample row to hold
       under every draw. The cause is mended in the core's mirror (item 44).
 
+43. **First DRC run of the bias.** Both decks flagged lvtn.2 and nsdm.1 between the start-up
+    inverter columns and XMSD, whose implants came 0.14-0.36 um apart (0.38 um asked), and
+    contact rules (licon.2, ct.1_b, mcon.2) along the n-well ring's right side. The vdd rail at
+    39.695 um left that strip an odd number of 5 nm steps long, so its centred contact array
+    snapped to 0.175 um cuts. Fix: one nsdm and one lvtn shape over the columns, and the rail on
+    the 10 nm grid. Both decks are then clean and netgen matched the layout at once.
+
 ## Mode receiver (bhima_mode)
 
 10. **Pull-down model bin.** nfet_01v8 w=0.42 l=20 stops ngspice at ss (as item 4). Fix: 20 x l=16.
