@@ -19,8 +19,13 @@ tt: layout cosim
 	signoff sim signoff/bhima.toml acquire --corner tt
 
 DRAWN := bhima_core bhima_divider bhima_mode bhima_bias
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	@for block in $(DRAWN); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
+	@for block in $(DRAWN) bhima_buffer; do $(PYTHON_EXE) layout/$$block.py || exit 1; done
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl bhima_buffer > build/lef/magic.log 2>&1 \
+	  || { tail -n 20 build/lef/magic.log; exit 1; }
+	@test -s build/lef/bhima_buffer.lef || { echo "FAIL: Magic wrote no LEF (see build/lef/magic.log)"; exit 1; }
 
 cosim: build/cosim/acquire_sar.vvp
 
@@ -30,7 +35,7 @@ build/cosim/acquire_sar.vvp: benches/acquire_sar.sv rtl/bhima_ctrl.sv
 	iverilog -g2012 -Wall -Wno-timescale -s acquire_sar -o $@ $^
 
 pictures: layout
-	$(PYTHON_EXE) layout/plot_layout.py $(DRAWN)
+	$(PYTHON_EXE) layout/plot_layout.py $(DRAWN) bhima_buffer
 
 # matplotlib goes into a virtual environment under build/, from PyPI.
 PLOT_ENV = build/plot-env

@@ -1,0 +1,182 @@
+import klayout.db as db
+
+import bhima_bias
+import bhima_core
+import bhima_divider
+import bhima_mode
+from drawing import hline, new_layout, port, port_shape, power_tap, rect, vline, write
+from drawing import via_stack as via_stack_off_grid
+
+# ---- FLOOR PLAN (um)
+# The divider stands at the left, beside the core's inverting input; the bias and the mode
+# receiver sit under the core, below a channel that carries pbias, fm and fm_b on met3.
+EDGE = 4.4  # left margin: the met4 supply spines
+BOTTOM = 0.5  # below the bias and the mode receiver
+GAP = 1.0  # between the divider and the core
+LOWER_GAP = 2.0  # between the bias and the mode receiver
+TRACK = 0.6  # met3 channel tracks and met4 risers
+PITCH = 1.4  # channel track pitch
+CHANNEL = ["pbias", "fm_b", "fm"]  # tracks from the bottom up
+STRAP = 1.6  # met5 supply straps
+SPINE = {"vss": 1.0, "vdd": 3.0}  # x of the met4 spines
+
+# Core-local points where the top reaches the core's inner ports and rails, chosen clear of the
+# core's own wiring on the metals that each stack passes.
+CORE_INN_X = 3.4  # met3 trunk
+CORE_INN_SPAN = (37.8, 46.0)
+CORE_INP = (70.7, 34.0)  # met3 trunk
+CORE_PBIAS = (71.9, 41.0)  # met3 trunk
+CORE_VOUT = (129.5, 46.4)  # met3 trunk
+CORE_VOUT_STRAP = 51.5  # met4 across the core, clear of the tail's gate bar and the vdd tap
+DIVIDER_VOUT_FINGER = 3.0  # Cf's bottom plate to the vout riser, clear of the capm
+DIVIDER_VOUT_DROP = 4.9  # below the plate's top edge: under the core's vout strap, above fb's met4
+CORE_FM = (48.0, -12.0)  # met2 gate line
+CORE_FM_B = (67.085, -2.2)  # met2 gate line, taken left to a clear spot at x = 62
+CORE_FM_B_RISER = 62.0
+# Supply taps, leaf-local: points on each leaf's met1 rails with no met2 to met4 above them.
+TAPS = {
+    "core": {"vdd": [(30.0, 53.55)], "vss": [(30.0, 0.25)]},  # n-well ring top, ptap ring bottom
+    "mode": {"vdd": [(3.18, 26.33)], "vss": [(3.18, 1.13)]},  # its rails, at the left clear spots
+    "divider": {"vss": [(3.0, 0.25)]},  # ring bottom
+    "bias": {"vdd": [(3.5, 40.815)], "vss": [(3.5, 1.125)]},
+}
+
+
+def grid(value):
+    return round(value / 0.01) * 0.01
+
+
+def via_stack(cell, x, y, bottom, top, width, height):
+    """A via stack centred on the 10 nm grid, so that every cut keeps its exact size."""
+    return via_stack_off_grid(cell, grid(x), grid(y), bottom, top, width, height)
+
+
+def place(top, child, x, y):
+    """Place child with its bounding box's lower left corner at (x, y); returns the offset."""
+    box = child.dbbox()
+    offset = db.DVector(x - box.left, y - box.bottom)
+    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(offset)))
+    return offset
+
+
+def draw(layout):
+    top = layout.create_cell("bhima_buffer")
+    core = bhima_core.draw(layout)
+    divider = bhima_divider.draw(layout)
+    bias = bhima_bias.draw(layout)
+    mode = bhima_mode.draw(layout)
+
+    # PLACEMENT
+    lower = max(bias.dbbox().height(), mode.dbbox().height())
+    channel = len(CHANNEL) * PITCH + 1.0
+    core_bottom = BOTTOM + lower + channel
+    height = max(core_bottom + core.dbbox().height(), BOTTOM + divider.dbbox().height())
+    core_bottom = height - core.dbbox().height()
+    at = {}
+    at["divider"] = place(top, divider, EDGE, height - divider.dbbox().height())
+    core_left = EDGE + divider.dbbox().width() + GAP
+    at["core"] = place(top, core, core_left, core_bottom)
+    at["bias"] = place(top, bias, core_left, BOTTOM)
+    at["mode"] = place(top, mode, core_left + bias.dbbox().width() + LOWER_GAP, BOTTOM)
+
+    def core_point(point):
+        return db.DPoint(point[0], point[1]) + at["core"]
+
+    def leaf_port(cell, name, key):
+        metal, box = port_shape(cell, name)
+        return metal, box.moved(at[key])
+
+    # CHANNEL TRACKS, MET3
+    track_y = {name: BOTTOM + lower + 0.8 + i * PITCH for i, name in enumerate(CHANNEL)}
+    reach = {name: [] for name in CHANNEL}
+
+    # leaves below: met2 up from each port on their top edge to its track
+    for key, cell in (("bias", bias), ("mode", mode)):
+        for name in CHANNEL:
+            try:
+                metal, box = leaf_port(cell, name, key)
+            except ValueError:
+                continue
+            x = box.center().x
+            vline(top, x, box.top - 0.3, track_y[name], metal, 0.5)
+            via_stack(top, x, track_y[name], metal, "met3", TRACK, TRACK)
+            reach[name].append(x)
+
+    # core above: met4 risers down from its inner ports, fm_b's gate line first taken left
+    fm_b = core_point(CORE_FM_B)
+    fm_b_riser = db.DPoint(CORE_FM_B_RISER + at["core"].x, fm_b.y)
+    hline(top, fm_b.x, fm_b_riser.x, fm_b.y, "met2", 0.5)
+    risers = {"fm": (core_point(CORE_FM), "met2"), "fm_b": (fm_b_riser, "met2"),
+              "pbias": (core_point(CORE_PBIAS), "met3")}
+    for name, (point, metal) in risers.items():
+        via_stack(top, point.x, point.y, metal, "met4", TRACK, TRACK)
+        vline(top, point.x, point.y, track_y[name], "met4", TRACK)
+        via_stack(top, point.x, track_y[name], "met3", "met4", TRACK, TRACK)
+        reach[name].append(point.x)
+    for name in CHANNEL:
+        hline(top, min(reach[name]), max(reach[name]), track_y[name], "met3", TRACK)
+
+    # FEEDBACK: divider's fb straight across to the core's inverting-input trunk, met4
+    metal, box = leaf_port(divider, "fb", "divider")
+    fb = box.center()
+    low, high = (core_point((CORE_INN_X, y)).y for y in CORE_INN_SPAN)
+    if not low + TRACK / 2 <= fb.y <= high - TRACK / 2:
+        raise ValueError(f"the divider's fb ({fb.y:.2f}) is not level with the core's inn trunk ({low:.2f}..{high:.2f})")
+    inn = db.DPoint(core_point((CORE_INN_X, 0.0)).x, fb.y)
+    via_stack(top, fb.x, fb.y, metal, "met4", TRACK, TRACK)
+    hline(top, fb.x, inn.x, fb.y, "met4", TRACK)
+    via_stack(top, inn.x, inn.y, "met3", "met4", TRACK, TRACK)
+
+    # OUTPUT: the core's vout trunk to Cf's bottom plate in the divider, met4 across the core. The
+    # plate is reached by a met3 finger off its right side, so that no met4 passes over the capm.
+    out = core_point(CORE_VOUT)
+    strap_y = core_point((0.0, CORE_VOUT_STRAP)).y
+    metal, plate = leaf_port(divider, "vout", "divider")
+    finger_x = plate.right + DIVIDER_VOUT_FINGER
+    finger_y = grid(plate.top - DIVIDER_VOUT_DROP)
+    rect(top, metal, plate.right - 0.3, finger_y - TRACK / 2, finger_x + TRACK / 2, finger_y + TRACK / 2)
+    via_stack(top, finger_x, finger_y, metal, "met4", TRACK, TRACK)
+    vline(top, finger_x, finger_y, strap_y, "met4", TRACK)
+    hline(top, finger_x, out.x, strap_y, "met4", TRACK)
+    via_stack(top, out.x, out.y, "met3", "met4", TRACK, TRACK)
+    vout_pin = vline(top, out.x, out.y, strap_y, "met4", TRACK)
+
+    # INPUT AND MODE PIN: met4 down to the bottom edge
+    inp = core_point(CORE_INP)
+    via_stack(top, inp.x, inp.y, "met3", "met4", TRACK, TRACK)
+    vin_pin = vline(top, inp.x, inp.y, 0.0 + TRACK / 2, "met4", TRACK)
+    metal, box = leaf_port(mode, "fast", "mode")
+    fast_x = box.left + 0.3
+    via_stack(top, fast_x, box.center().y, metal, "met4", TRACK, TRACK)
+    fast_pin = vline(top, fast_x, box.center().y, 0.0 + TRACK / 2, "met4", TRACK)
+
+    # SUPPLIES: a met5 strap at each tap height, met4 spines at the left edge
+    straps = {}
+    for key, nets in TAPS.items():
+        for name, points in nets.items():
+            for x, y in points:
+                point = db.DPoint(x, y) + at[key]
+                power_tap(top, grid(point.x), grid(point.y), "met1")
+                # rails a few nm apart share one strap
+                level = next((y for net, y in straps if net == name and abs(y - point.y) < 0.2), point.y)
+                straps[(name, level)] = max(straps.get((name, level), point.x), point.x)
+    spines = {}
+    for name in SPINE:
+        heights = [y for net, y in straps if net == name]
+        for y in heights:
+            rect(top, "met5", SPINE[name] - STRAP / 2, y - STRAP / 2, straps[(name, y)] + STRAP / 2, y + STRAP / 2)
+            power_tap(top, SPINE[name], grid(y), "met4")
+        spines[name] = vline(top, SPINE[name], min(heights), max(heights), "met4", STRAP)
+
+    # PORTS
+    port(top, "met4", spines["vdd"], "vdd")
+    port(top, "met4", spines["vss"], "vss")
+    port(top, "met4", vin_pin, "vin")
+    port(top, "met4", vout_pin, "vout")
+    port(top, "met4", fast_pin, "fast")
+    return top
+
+
+if __name__ == "__main__":
+    layout = new_layout()
+    write(draw(layout))

@@ -174,7 +174,7 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
       with the old bias), so the core's sigma is too close to 1.5 mV for a 30-sample row to hold
       under every draw. The cause is mended in the core's mirror (item 44).
 
-43. **First DRC run of the bias.** Both decks flagged lvtn.2 and nsdm.1 between the start-up
+47. **First DRC run of the bias.** Both decks flagged lvtn.2 and nsdm.1 between the start-up
     inverter columns and XMSD, whose implants came 0.14-0.36 um apart (0.38 um asked), and
     contact rules (licon.2, ct.1_b, mcon.2) along the n-well ring's right side. The vdd rail at
     39.695 um left that strip an odd number of 5 nm steps long, so its centred contact array
@@ -310,7 +310,7 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
 
 ## Model tail at the slow corners
 
-42. **A pbias path in the model that did not hold at every corner.** The settle bench now prints
+45. **A pbias path in the model that did not hold at every corner.** The settle bench now prints
     pbias's kick and decay at every corner (3.82 mV and 0.39 us at ss_cold in fast mode, on the
     extracted core and divider). We gave the model a pbias state, p' = c vout' - p/tau, with c and
     tau fitted to v(pbias) of the same corner's settle run (c 0.0129-0.0144, tau 0.32-0.34 us in
@@ -326,7 +326,7 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     therefore keeps no pbias path, and the model_settle goal of 5% stays open in signoff/pending.
     The circuit's tail was not mended either: a bypass that holds pbias within 1 mV would stretch
     the change to low power past the controller's wait.
-43. **pbias read twice, and a tail that is neither pbias nor the idle plate.** We cut each slow
+46. **pbias read twice, and a tail that is neither pbias nor the idle plate.** We cut each slow
     path in the settle deck by hand (extracted core and divider, fast mode, the deck's own
     settle_us) to see which one the model lacks:
 
