@@ -45,7 +45,7 @@ the corners is given unless a corner is named.
 | Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.60 mV at tt, 1.46 mV at worst (fs_hot); 16 samples kept and 3 repeated at every corner | | extracted core and divider, controller RTL in d_cosim |
 | Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 25-35 mV, 0.92-1.21 us | to low power: 24-42 mV, 2.60-3.67 us | extracted core and divider |
 | Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 79.2 deg | open: low power, 14.3 uA, >= 83.3 deg | extracted core and divider |
-| Area of the drawn blocks | reported | core 10881 um2 | divider 5191 um2 | layout |
+| Area of the drawn blocks | reported | core 10881 um2 | divider 4960 um2 | layout |
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |
 | Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
 | Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |

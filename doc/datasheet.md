@@ -91,7 +91,7 @@ The offset rows run at tt, ss_cold, ss_hot and ff_hot. The stretch rows are an o
 | Start-up from a 1 us supply ramp | 2.9 us | 2.4 us | tt, 1.7 V | extracted |
 | Start-up from a 1 ms supply ramp | 0.82 ms | 0.80 ms | tt, 1.7 V, from the start of the ramp | extracted |
 | Area, op-amp core | 10881 um2 | | bounding box | layout |
-| Area, divider with Cf | 5191 um2 | | bounding box | layout |
+| Area, divider with Cf | 4960 um2 | | bounding box | layout |
 
 The PSRR, noise and start-up ramp figures come from `signoff sim signoff/bhima.toml BENCH --corner
 tt` with the benches psrr, noise and startup (`--at ramp=1u` and `--at ramp=1m`), run on

@@ -112,6 +112,41 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     passives-against-transistors crossings 0.479 us (ss_hot_rclow) and 0.698 us (ff_hot_rchigh,
     0.74 us on the schematic before); settle_lp at most 3.87 us (ss_hot).
 
+42. **Divider too tall for the macro.** Drawn as 8 straight units of l = 215.9, the divider was
+    21 x 246 um, and that side alone kept the buffer's macro above its 25,000 um2. Fix: each unit
+    is two sky130_fd_pr__res_high_po_1p41 pieces in series, side by side and joined at the
+    bottom, so both ends of every unit are at the top and all the links run on four met2 rows
+    there. The 16 pieces and the two end dummies are straight, parallel and equally long, and
+    the units keep the order ABBAABBA, so R1 and R2 have their centroids at the middle of the
+    array. The kit gives 254.8 ohm a piece and 230.05 ohm/um at tt (the l = 215.9 unit was
+    49.92 kOhm), so a piece is l = 107.565 and a unit 50.00 kOhm. The cell is 36.2 x 137.1 um
+    with Cf (4960 um2, from 5191 um2). Its guard ring's height is rounded up to 10 nm, because
+    with the ring's centre off the 5 nm grid its contact arrays broke licon.2 and mcon.2.
+
+    The fold changes C_fb a little. fb's extracted wiring went from 5.4 to 7.4 fF to vss and from
+    5.6 to 5.0 fF to vout, and each resistor model now lumps half a piece, not half a unit, of
+    its capacitance at fb. With Cf left at 17.0 um the loop bench's fit gave C_fb/Cf 1.08-1.33
+    fast and 0.97-1.15 low power over the five corners (1.07-1.31 and 0.96-1.14 before), and the
+    model bench's fit gave C_fb 0.565-0.642 pF fast (cfb_fast_pf, 0.597 pF at tt against 0.591 pF
+    before). Cf was swept again on the extracted core and divider. The worst fast settling over
+    the five corners (settle, `--at fast=1`) was 0.681 us at 16.4 um, 0.590 us at 16.7 um,
+    0.554 us at 16.85 um, 0.534 us at 17.0 um, 0.574 us at 17.15 um, 0.666 us at 17.3 um and
+    0.787 us at 17.6 um (fs_hot at 16.85 and 17.0 um, ss_hot at the others). Cf stays 17.0 um
+    (0.59 pF):
+
+    | Figure | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+    |---|---|---|---|---|---|
+    | settle_fast, folded (us) | 0.501 | 0.412 | 0.475 | 0.458 | 0.534 |
+    | settle_fast, before (us) | 0.476 | 0.470 | 0.531 | 0.451 | 0.513 |
+    | cfb_fast_pf, folded | 0.597 | 0.565 | 0.642 | 0.608 | 0.637 |
+
+    settle_lp is 3.87 us at ss_hot, the phase margin at ff_hot 79.1 deg fast and 83.2 deg low
+    power, and the model bench's settle_err_pct 1.2% at tt and 10.9% at ss_cold (0.42% and
+    14.3% before). At the passives-against-transistors crossings settle_fast is 0.483 us
+    (ss_hot_rclow) and 0.665 us (ff_hot_rchigh), against 0.479 and 0.698 us before. The divider
+    ratio over 30 samples is 0.49929..0.50060 at its four corners (0.49940..0.50075 before), and
+    the gain over 30 samples at tt 1.9965..2.0017 fast and 1.9952..2.0003 low power.
+
 ## Bias (bhima_bias)
 
 7. **Constant-gm current moved too much over corners.** A plain constant-gm core (both core
