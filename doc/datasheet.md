@@ -92,7 +92,7 @@ The offset rows run at tt, ss_cold, ss_hot and ff_hot. The stretch rows are an o
 | Start-up from a 1 us supply ramp | 3.4 us | 1.9 us | tt, 1.7 V | extracted |
 | Start-up from a 1 ms supply ramp | 0.87 ms | 0.87 ms | tt, 1.7 V, from the start of the ramp | extracted |
 | Area, op-amp core | 10881 um2 | | bounding box | layout |
-| Area, divider with Cf | 5191 um2 | | bounding box | layout |
+| Area, divider with Cf | 4960 um2 | | bounding box | layout |
 | Area, mode receiver | 1072 um2 | | bounding box, 38.96 x 27.51 um | layout |
 
 The PSRR and noise figures come from `signoff sim signoff/bhima.toml BENCH --corner tt` with the
