@@ -26,10 +26,12 @@ amonitor [ready_d valid_d] [ready valid] driver
 .model driver dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * MODE PIN
-* The controller's output inverter is a kit cell at transistor level.
-* The sequencer puts fast out inverted, so the pin follows the controller's fast.
+* The controller's output inverter is the kit's sky130_fd_sc_hd__inv_1, written out as its two
+* transistors, so that the deck holds no cell that has no layout. The sequencer puts fast out
+* inverted, so the pin follows the controller's fast.
 Rfast_n fast_n_s fast_n 200
-XINV fast_n 0 0 vdd vdd fast sky130_fd_sc_hd__inv_1
+XINVN fast fast_n 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 as=0.169 pd=1.82 ps=1.82
+XINVP fast fast_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
 
 * SENSOR CHANNELS AND INPUT MULTIPLEXER
 * Each channel has 10 kOhm of source resistance and a kit transmission gate.

@@ -15,12 +15,12 @@ the SAR never keeps a sample taken across a mode change or before the loop has r
 | Parameter | Value | Meaning |
 |---|---|---|
 | RESET_WAIT | 2200 clocks | after the synchronised release of rst_n: start-up limit 200 us plus low-power settling 8 us, with margin |
-| TO_FAST_WAIT | 19 clocks | after a change to fast mode: longest recovery 1.23 us (ff_hot_rchigh), plus 50% |
-| TO_LP_WAIT | 55 clocks | after a change to low-power mode: longest recovery 3.61 us (ss_hot), plus 50% |
+| TO_FAST_WAIT | 20 clocks | after a change to fast mode: longest recovery 1.31 us (ff_hot_rchigh), plus 50% |
+| TO_LP_WAIT | 75 clocks | after a change to low-power mode: longest recovery 4.98 us (ss_cold), plus 50% |
 
-The mode-change waits come from the acquire bench, with the controller in d_cosim and the core and
-divider extracted: the time until vout stays within 0.4 mV after each change, over the five
-sign-off corners and the seven crossings (design notes, item 40).
+The mode-change waits come from the acquire bench, with the controller in d_cosim and all four
+leaves extracted: the time until vout stays within 0.4 mV after each change, over the five
+sign-off corners and the seven crossings (design notes, items 40 and 49).
 
 ## Operation
 
@@ -54,8 +54,8 @@ An applied pulse always gives two changes, to the requested mode and back.
 
 | Bench | Tool | Result |
 |---|---|---|
-| ctrl_bench | Verilator, with the buffer's real-number model at its typical parameters | failures = 0; 37 fast and 11 low-power samples kept, 52 repeated; worst kept error 0.49 mV against a tolerance of 4 mV |
-| ctrl_reset | Icarus, on the RTL and on a yosys netlist of sky130_fd_sc_hd cells (90 cells, 961 um2) with the PDK's functional models | unknown_outputs = 0 on both |
+| ctrl_bench | Verilator, with the buffer's real-number model at its typical parameters | failures = 0; 97 fast and 11 low-power samples kept, 53 repeated; worst kept error 0.49 mV against a tolerance of 4 mV |
+| ctrl_reset | Icarus, on the RTL and on a yosys netlist of sky130_fd_sc_hd cells (96 cells, 981 um2) with the PDK's functional models | unknown_outputs = 0 on both |
 | ctrl_flow | the stock OpenROAD flow on sky130hd | route_violations = 0; setup slack 77.748 ns (slow), 79.045 ns (fast); hold slack 0.846 ns (slow), 0.099 ns (fast) |
 
 ctrl_bench checks every clock against these rules: `ready` low in the clock before `fast`
