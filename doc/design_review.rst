@@ -4,7 +4,8 @@ bhima-buffer: design review
 The plan was reviewed before any design work by reading (findings DR-1 to DR-11), and again
 when the controller and the model were planned (cases 1 to 3). The first landed schematic was
 then reviewed by simulation (R-1 to R-5), and the plan for the layout, the model and the
-controller by reading (R-6 to R-10). Each finding is a failing case worked through the design.
+controller by reading (R-6 to R-10). The second landing was read again (R-11 to R-13), and so was
+the plan beyond the specification (R-14 to R-18). Each finding is a failing case worked through the design.
 The table gives its severity, the fix or the reason for none, the test or run that covers it,
 and where it stands.
 
@@ -12,9 +13,10 @@ Severity: *high* where a binding row, the function or LVS would fail; *medium* w
 would be judged wrongly or a check would be blind; *low* where only a margin or a printed
 figure moves.
 
-Unless another run is named, figures come from ``signoff run signoff/bhima.toml`` of
-2026-12-25, with the core and the divider extracted from their layout and the mode receiver and
-the bias on their schematics.
+Unless another run is named, the findings up to R-10 were shown by ``signoff run
+signoff/bhima.toml`` of 2026-12-25 with the core and the divider extracted and the mode receiver
+and the bias on their schematics. From R-11 on, the figures come from the run of 2026-12-25 with
+all four leaves extracted, and the whole macro's from ``signoff run signoff/bhima_buffer.toml``.
 
 Review of the plan
 ------------------
@@ -248,7 +250,90 @@ Review of the layout, model and controller plan
    * - R-10
      - A transistor-level controller in the acquire bench breaks the CI budget.
      - medium
-     - The acquire bench runs the controller's RTL in d_cosim (Icarus) through the kit's
-       sky130_fd_sc_hd__inv_1 at transistor level.
+     - The acquire bench runs the controller's RTL in d_cosim (Icarus) through the two
+       transistors of the kit's sky130_fd_sc_hd__inv_1.
      - Acquire time in CI: 5.5-6.1 minutes a corner.
+     - shown
+
+Review of the second landing and of the plan beyond the specification
+---------------------------------------------------------------------
+
+R-14 and R-15 belong to the gain of 4 and the chopped input stage, which are not built yet (both
+stand in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R-11
+     - The output step kicks pbias by 3.8 mV through the load's gate-drain capacitance, and the
+       filter lets it decay over about 0.4 us; the model lacks that tail.
+     - medium
+     - No bypass (R-17). The settle bench prints pbias's kick and decay at every corner (fast
+       mode 3.5-3.9 mV and 0.37-0.46 us). Cutting each slow path by hand showed that pbias's two
+       paths to vout nearly cancel, and the model bench's loop runs now hold pbias in AC
+       (design notes, items 45 and 46).
+     - model_settle 1.4-9.3% over the five corners (14.3% before); the 5% goal is missed at
+       ss_hot and listed.
+     - shown in part
+   * - R-12
+     - The bias's K device is an lvt nfet, so it is a threshold-step reference, not the
+       constant-gm bias of the specification.
+     - high
+     - MN2 is 16 nfet_01v8 units equal to MN1's (K = 4), R 8 x 36 um (140 kOhm) for the same tt
+       currents (design notes, item 42).
+     - Startup rows at every corner; the model bench prints gm1 = 2 pi GBW Cc, 131-185 uS fast
+       and 22.6-37.9 uS low power over the five corners, while I0 moves from -23% to +34%.
+     - shown
+   * - R-13
+     - Two leaves are schematics with estimated wire loads, and there is no macro, GDS or LEF.
+     - high
+     - The bias and the mode receiver are drawn with their own configurations; the top
+       (layout/bhima_buffer.py) places the four leaves and joins them with straight straps; Magic
+       writes the LEF at build time.
+     - Every configuration in signoff/ ends in SIGNOFF PASS; bhima_buffer.toml runs DRC, LVS, the
+       LEF check and the settle rows on the whole extracted macro (0.480 us and 3.99 us at worst);
+       the planted crossing of the mode lines at the top is caught by LVS.
+     - shown
+   * - R-14
+     - Gain 4 with the gain-2 compensation misses its settling rows.
+     - high
+     - Planned: Cc switched with the gain and a lead at the tap.
+     - The gain-4 settle rows, not written yet.
+     - open (gain 4)
+   * - R-15
+     - A chopper on the pair's drains alone leaves the mirror's offset.
+     - high
+     - Planned: chop at the two branch nodes.
+     - The chopped-offset row, not written yet.
+     - open (chopper)
+   * - R-16
+     - The start-up bench's +-30% guard on the tt current refuses the constant-gm spread.
+     - high
+     - The bench judges the constant-gm law at the run's own temperature: n = v(nr)/(Vt ln 4)
+       within 1 to 2 (it reads 1.37-1.42); a dead core gives 0.
+     - Startup rows at every corner, both modes, from 1 us, 100 us and 1 ms ramps (80-86 us from
+       the 100 us ramp); the planted no_startup fault is caught.
+     - shown
+   * - R-17
+     - A pbias bypass big enough for 1 mV stretches the change to low power past the
+       controller's wait.
+     - medium
+     - No bypass; pbias's capacitance is as before.
+     - The acquire bench's recovery after each mode change at every corner, against the
+       controller's waits.
+     - shown
+   * - R-18
+     - The drawn leaves' boxes do not fit the 25,000 um2 macro.
+     - medium
+     - Each divider unit folded into two series pieces (36.2 x 137.1 um), the leaves packed
+       from a floor plan of the measured boxes.
+     - The area row of bhima_buffer.toml, 24,951 um2; the divider's LVS, ratio and gain-mismatch
+       rows after the fold.
      - shown

@@ -144,11 +144,11 @@ def draw(layout):
     # INPUT AND MODE PIN: met4 down to the bottom edge
     inp = core_point(CORE_INP)
     via_stack(top, inp.x, inp.y, "met3", "met4", TRACK, TRACK)
-    vin_pin = vline(top, inp.x, inp.y, 0.0 + TRACK / 2, "met4", TRACK)
+    vin_pin = vline(top, inp.x, inp.y, TRACK / 2, "met4", TRACK)
     metal, box = leaf_port(mode, "fast", "mode")
     fast_x = box.left + 0.3
     via_stack(top, fast_x, box.center().y, metal, "met4", TRACK, TRACK)
-    fast_pin = vline(top, fast_x, box.center().y, 0.0 + TRACK / 2, "met4", TRACK)
+    fast_pin = vline(top, fast_x, box.center().y, TRACK / 2, "met4", TRACK)
 
     # SUPPLIES: a met5 strap at each tap height, met4 spines at the left edge
     straps = {}

@@ -10,13 +10,14 @@ follow the current: fast mode for 1 us acquisitions, low-power mode for 8 us one
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices (cells/), simulated in
 ngspice. The op-amp core, the divider, the mode receiver and the bias are each drawn by one
-klayout.db script (layout/) and extracted with Magic. The mode controller is synthesisable
-SystemVerilog (rtl/).
+klayout.db script (layout/), and a placement script joins them into one macro, bhima_buffer
+(170.5 x 146.4 um), which is extracted whole with Magic and has a LEF abstract. The mode
+controller is synthesisable SystemVerilog (rtl/).
 
 ```
    fast ──► bhima_mode (Schmitt, pull-down, break-before-make) ── fm, fm_b ──┬─────────────┐
                                                                             ▼             ▼
-   vdd ──► bhima_bias (beta multiplier + start-up, mode-switched mirror) ── pbias ──► bhima_core ──── vout ──► SAR: switch + 2 pF
+   vdd ──► bhima_bias (constant-gm beta multiplier + start-up, mode-switched mirror) ── pbias ──► bhima_core ── vout ──► SAR: switch + 2 pF
                                                  vin ──► inp ──────────────────►  (2 stages,    │
                                                                      fb ──► inn    Cc, Rz)      │
                                       vout ── R1 200k ── fb ── R2 200k ── vss   (bhima_divider, Cf across R1)
@@ -24,45 +25,65 @@ SystemVerilog (rtl/).
 
 ## Results
 
-From `signoff run signoff/bhima.toml` in CI on a clean clone of 2026-12-25, which ended in SIGNOFF
-PASS. The op-amp core and the divider were simulated from their extracted layouts (Magic, C only); the mode receiver and the
-bias from their schematics, with estimated wire loads. signoff prints these rows as "met on the
-schematic" because two listed cells have no layout. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V,
--20 C), ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85 C) and fs_hot (1.7 V, 85 C). The worst case over
-the corners is given unless a corner is named.
+From `signoff run signoff/bhima.toml` of 2026-12-25, which ended in SIGNOFF PASS, with all four
+leaves (mode receiver, bias, core and divider) simulated from their extracted layouts (Magic,
+C only). Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot
+(1.9 V, 85 C) and fs_hot (1.7 V, 85 C). The worst case over the corners is given unless a corner
+is named. The acquire rows come from `signoff sim signoff/bhima.toml acquire` at the five corners,
+run again after the controller's waits were re-derived (design notes, item 49).
 
 | Row | Limit | Fast mode | Low-power mode | Source |
 |---|---|---|---|---|
-| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99..2.01 | 1.9975 (fs_hot) | 1.9971 (fs_hot) | extracted core and divider |
-| Same, mean +- 3 sigma of 30 mismatch samples, tt (project row) | 1.99..2.01 | 1.9967..2.0015 | 1.9953..2.0001 | extracted core and divider |
-| Settling 0.6 -> 1.0 V to 0.1% into 2 pF | <= 1 us / <= 8 us | 0.531 us (ss_hot) | 3.87 us (ss_hot) | extracted core and divider |
-| Phase margin of the gain-2 loop | >= 55 deg | 79.2 deg (ff_hot) | 83.3 deg (ff_hot) | extracted core and divider |
-| Phase margin at vin = 0.2 and 0.6 V (project row) | >= 55 deg | 78.6 deg (ff_hot, 0.6 V) | 81.8 deg (ff_hot, 0.6 V) | extracted core and divider |
-| Loop gain at vin = 0.2 and 0.6 V (project row) | >= 46 dB | 55.3 dB (fs_hot, 0.2 V) | 53.2 dB (fs_hot, 0.2 V) | extracted core and divider |
-| Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row) | >= 50 mV | 70.2 mV (fs_hot) | 67.5 mV (fs_hot) | extracted core and divider |
-| Supply current, typical | <= 140 uA / <= 25 uA | 86.0 uA | 14.3 uA (stretch 15 met) | extracted core and divider |
-| Input offset sigma, 30 fixed-seed samples, tt and the three extreme corners | <= 1.5 mV | 1.047-1.061 mV | 1.062-1.091 mV (stretch 1.0 missed) | extracted core and divider |
-| Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 76-83 us | 76-79 us | schematic bias, extracted core and divider |
-| Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.60 mV at tt, 1.46 mV at worst (fs_hot); 16 samples kept and 3 repeated at every corner | | extracted core and divider, controller RTL in d_cosim |
-| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 25-35 mV, 0.92-1.21 us | to low power: 24-42 mV, 2.60-3.67 us | extracted core and divider |
-| Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: fast mode, 86.2 uA, >= 79.2 deg | open: low power, 14.3 uA, >= 83.3 deg | extracted core and divider |
-| Area of the drawn blocks | reported | core 10881 um2 | divider 4960 um2 | layout |
+| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99..2.01 | 1.9968 (fs_hot) | 1.9971 (fs_hot) | extracted leaves |
+| Same, mean +- 3 sigma of 30 mismatch samples, tt (project row) | 1.99..2.01 | 1.9967..2.0016 | 1.9955..2.0002 | extracted leaves |
+| Settling 0.6 -> 1.0 V to 0.1% into 2 pF | <= 1 us / <= 8 us | 0.480 us (fs_hot) | 3.995 us (ss_cold) | extracted leaves |
+| Same, on the whole macro extracted as one (bhima_buffer.toml) | <= 1 us / <= 8 us | 0.475 us (fs_hot) | 3.990 us (ss_cold) | extracted macro |
+| Phase margin of the gain-2 loop | >= 55 deg | 75.1 deg (ff_hot) | 81.0 deg (ff_hot) | extracted leaves |
+| Phase margin at vin = 0.2 and 0.6 V (project row) | >= 55 deg | 74.6 deg (ff_hot, 0.6 V) | 79.7 deg (ff_hot, 0.6 V) | extracted leaves |
+| Loop gain at vin = 0.2 and 0.6 V (project row) | >= 46 dB | 55.3 dB (fs_hot, 0.2 V) | 54.1 dB (fs_hot, 0.2 V) | extracted leaves |
+| Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row) | >= 50 mV | 71.2 mV (fs_hot) | 67.2 mV (fs_hot) | extracted leaves |
+| Supply current, typical | <= 140 uA / <= 25 uA | 86.6 uA | 14.4 uA (stretch 15 met) | extracted leaves |
+| Input offset sigma, 30 fixed-seed samples, tt and the three extreme corners | <= 1.5 mV | 1.003-1.020 mV | 1.022-1.049 mV (stretch 1.0 missed) | extracted leaves |
+| Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 80.3-85.7 us | 80.1-85.0 us | extracted leaves |
+| Bias start-up from 1 us and 1 ms ramps (project rows) | <= 101 us / <= 1100 us | 3.2-3.9 us and 845-894 us, both modes | | extracted leaves |
+| Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.80 mV at tt, 2.08 mV at worst (fs_hot); 16 samples kept and 3 repeated at every corner | | extracted leaves, controller RTL in d_cosim |
+| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 27.1-34.0 mV, 0.97-1.24 us | to low power: 25.1-41.9 mV, 2.16-4.99 us | extracted leaves |
+| Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: the receiver settles in low power, 17.0 uA, >= 75.1 deg | open: low power, 14.4 uA, >= 81.0 deg | extracted leaves |
+| Area | 25,000 um2 for the macro | macro 24,951 um2; core 12,688, divider 4,960 | bias 3,608, mode receiver 1,072 | layout |
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |
 | Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
 | Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |
-| Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.748 ns (slow), hold 0.099 ns (fast) | | stock flow |
-| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 0.42% (tt) to 14.3% (ss_cold) | | model fitted on the extracted core and divider |
+| Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.769 ns, hold 0.111 ns | | stock flow |
+| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 1.4% (ff_hot) to 9.3% (ss_hot); the 5% goal is missed at ss_hot | | model fitted on the extracted leaves |
 
-The drawn blocks have their own configurations, signoff/bhima_core.toml and
-signoff/bhima_divider.toml, which run DRC (Magic), LVS (netgen) and extraction, and judge one row
-on each block alone. Both ended in SIGNOFF PASS on 2026-12-25. The corner-closing run at the
-crossings that the specification's ranges allow is reported in "bhima-buffer: corner-closing run".
+Each drawn leaf has its own configuration (signoff/bhima_core.toml, bhima_divider.toml,
+bhima_bias.toml, bhima_mode.toml), which runs DRC (Magic and KLayout), LVS (netgen) and
+extraction and judges one row on the block alone; the whole macro has signoff/bhima_buffer.toml,
+which adds the LEF check, the settle rows and the area. All five ended in SIGNOFF PASS on
+2026-12-25, and so did bhima.toml. The corner-closing run at the crossings that the
+specification's ranges allow is reported in "bhima-buffer: corner-closing run".
+
+## The macro
+
+| Pin | Metal | Edge | Function |
+|---|---|---|---|
+| vdd | met4 | left | supply, 1.7 to 1.9 V |
+| vss | met4 | left | ground |
+| vin | met4 | bottom | sensor channel, 0.2 to 0.6 V |
+| fast | met4 | bottom | mode pin: high for fast mode, low or open for low power |
+| vout | met4 | right | 2 vin into the SAR's 2 pF |
+
+The divider stands at the left, next to the core's inverting input; the bias and the mode
+receiver sit under the core, below a channel of met3 tracks for pbias, fm and fm_b. vdd and vss
+reach every leaf's rails through met5 straps from two met4 spines at the left edge. `make layout`
+writes build/gds/bhima_buffer.gds and build/lef/bhima_buffer.lef (Magic, every other shape as an
+obstruction); neither is committed.
 
 ## Commands
 
     make check      # the project's test command, as CI runs it
     make tt         # the main job: the whole circuit into the SAR sampling network at the typical corner
-    make layout     # draws bhima_core and bhima_divider into build/gds/
+    make layout     # draws the four leaves and the macro into build/gds/, the macro's LEF into build/lef/
     make cosim      # builds the acquire bench's d_cosim library (bhima_ctrl and the SAR sequencer)
     make pictures   # the layout pictures in doc/
     make plots      # the datasheet curves in doc/, from the last signoff run
@@ -92,19 +113,21 @@ configuration in signoff/ and prints signoff/pending. It needs:
 - cells/: one block a file: bhima_mode, bhima_bias, bhima_input_stage, bhima_second_stage,
   bhima_core (the two stages), bhima_divider, and the analog top bhima_buffer.
 - benches/: plain ngspice decks, one per figure family (gain, settle, loop, supply, offset,
-  startup, acquire, and core_follower and divider_ratio for the drawn blocks alone);
+  startup, acquire, and core_follower, divider_ratio, bias_current and mode_levels for the drawn
+  blocks alone);
   benches/meas/ holds their measurements, included in the decks.
-- layout/: one klayout.db script a drawn block (bhima_core.py, bhima_divider.py), drawing from the
-  kit's layers with the functions in drawing.py;
-  plot_layout.py makes the pictures.
+- layout/: one klayout.db script a drawn block (bhima_core.py, bhima_divider.py, bhima_bias.py,
+  bhima_mode.py) and the macro's placement (bhima_buffer.py), drawing from the kit's layers with
+  the functions in drawing.py; lef.tcl has Magic write the LEF; plot_layout.py makes the pictures.
 - model/: the real-number SystemVerilog model bhima_model, its Verilator testbench, and the
   script of the long records; benches/model.py is the model bench (block runs, fit, model step).
 - rtl/: the mode controller bhima_ctrl (synthesisable SystemVerilog); doc/controller.md describes it.
 - benches/ctrl/: its Verilator testbench with the model and a SAR, its Icarus reset test and the
   yosys script for the gate-level netlist; flow/: the stock-flow script and its constraints.
 - signoff/: bhima.limits.toml (the locked limits, copied unchanged), bhima.toml (every row of
-  the specification, the project's own rows, benches and planted faults), bhima_core.toml and
-  bhima_divider.toml (the drawn blocks), crossings/ (the corner-closing configuration), pending.
+  the specification, the project's own rows, benches and planted faults), bhima_core.toml,
+  bhima_divider.toml, bhima_bias.toml and bhima_mode.toml (the drawn leaves), bhima_buffer.toml
+  (the whole macro), crossings/ (the corner-closing configuration), pending.
 - tests/: the measurements on signals with known answers (tests/meas, test_meas.py), the leaf
   wiring check (leaf_wiring.py, tests/cases), the model bench's measurements and the model
   itself against known answers (test_model_fit.py, test_model.py), planted faults (tests/faults).

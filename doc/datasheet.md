@@ -13,10 +13,11 @@ when the output may be sampled.
 
 Every figure below names its source and the run that made it.
 
-- *Extracted*: the op-amp core and the divider simulated from their drawn layout (Magic, C only),
-  with the mode receiver and the bias on their schematics (estimated wire loads). Unless stated
-  otherwise this is `signoff run signoff/bhima.toml` in CI on a clean clone of 2026-12-25, over the
-  five corners below, which ended in SIGNOFF PASS.
+- *Extracted*: all four leaves (mode receiver, bias, op-amp core and divider) simulated from their
+  drawn layouts (Magic, C only). Unless stated otherwise this is `signoff run
+  signoff/bhima.toml` of 2026-12-25 over the five corners below, which ended in SIGNOFF PASS.
+- *Extracted macro*: the whole buffer extracted as one from its top-level GDS, with the wiring
+  between the leaves (`signoff run signoff/bhima_buffer.toml` of 2026-12-25, SIGNOFF PASS).
 - *Schematic*: every block on its schematic.
 - *Model*: the real-number SystemVerilog model in Verilator, with its parameters measured at the
   same corner.
@@ -35,13 +36,13 @@ notes "bhima-buffer: corner-closing run".
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd | supply | 1.7 to 1.9 V |
-| vss | supply | ground |
-| vin | input | sensor channel, 0.2 to 0.6 V, from up to 10 kOhm |
-| vout | output | 2 vin into the SAR's 2 pF |
-| fast | input | mode: high for fast mode, low or open for low power |
+| Pin | Direction | Macro pin | Function |
+|---|---|---|---|
+| vdd | supply | met4, left edge | 1.7 to 1.9 V |
+| vss | supply | met4, left edge | ground |
+| vin | input | met4, bottom edge | sensor channel, 0.2 to 0.6 V, from up to 10 kOhm |
+| vout | output | met4, right edge | 2 vin into the SAR's 2 pF |
+| fast | input | met4, bottom edge | mode: high for fast mode, low or open for low power |
 
 The controller's pins (clk, rst_n, fast_req, fast, ready) are in the controller section.
 
@@ -52,59 +53,66 @@ the limit, as a share of the limit (for the gain, of the 0.5% that the limit all
 
 | Row | Limit | Fast mode | Low-power mode | Worst margin | Source |
 |---|---|---|---|---|---|
-| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99 to 2.01 | 1.9975 (fs_hot) | 1.9971 (fs_hot) | 71% (error 0.15% of 0.5%) | extracted |
-| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.531 us (ss_hot) | 3.87 us (ss_hot) | 47% / 52% | extracted |
-| Phase margin of the gain-2 loop | 55 deg | 79.2 deg (ff_hot) | 83.3 deg (ff_hot) | 44% | extracted |
-| Supply current at tt | 140 uA / 25 uA | 86.0 uA | 14.3 uA | 39% / 43% | extracted |
-| Input offset sigma, 30 fixed-seed samples | 1.5 mV | 1.061 mV (ss_hot) | 1.091 mV (ss_cold) | 27% | extracted |
-| Bias start-up from a 100 us ramp to 1.7 V | 200 us | 83.0 us (ss_cold) | 78.7 us (fs_hot) | 58% | extracted |
-| Whole circuit into the SAR under bhima_ctrl, worst kept sample | 4 mV at tt, 10 mV | 0.60 mV at tt, 1.46 mV (fs_hot) | | 85% | extracted, controller RTL |
-| Model against transistors, fast settling | 15% | 0.4% (tt) to 14.3% (ss_cold) | | 5% | model and extracted |
+| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99 to 2.01 | 1.9968 (fs_hot) | 1.9971 (fs_hot) | 68% (error 0.16% of 0.5%) | extracted |
+| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.480 us (fs_hot) | 3.995 us (ss_cold) | 52% / 50% | extracted |
+| The same, whole macro | 1 us / 8 us | 0.475 us (fs_hot) | 3.990 us (ss_cold) | 52% / 50% | extracted macro |
+| Phase margin of the gain-2 loop | 55 deg | 75.1 deg (ff_hot) | 81.0 deg (ff_hot) | 37% | extracted |
+| Supply current at tt | 140 uA / 25 uA | 86.6 uA | 14.4 uA | 38% / 43% | extracted |
+| Input offset sigma, 30 fixed-seed samples | 1.5 mV | 1.020 mV (ss_cold) | 1.049 mV (ss_cold) | 30% | extracted |
+| Bias start-up from a 100 us ramp to 1.7 V | 200 us | 85.7 us (ss_cold) | 85.0 us (ss_cold) | 57% | extracted |
+| Whole circuit into the SAR under bhima_ctrl, worst kept sample | 4 mV at tt, 10 mV | 0.80 mV at tt, 2.08 mV (fs_hot) | | 79% | extracted, controller RTL |
+| Model against transistors, fast settling | 15% | 1.4% (ff_hot) to 9.3% (ss_hot) | | 38% | model and extracted |
 
-The offset rows run at tt, ss_cold, ss_hot and ff_hot. The stretch rows are an offset sigma of
-1.0 mV, missed by 5% to 9%, and a low-power current of 15 uA, met with 14.3 uA.
+The function rows come from `signoff sim signoff/bhima.toml acquire` at the five corners, run after
+the controller's waits were re-derived (design notes, item 49). The offset rows run at tt,
+ss_cold, ss_hot and ff_hot; their mean is -0.23 to -0.41 mV (the
+systematic offset). The stretch rows are an offset sigma of 1.0 mV, missed by 0.3% to 4.9%, and a
+low-power current of 15 uA, met with 14.4 uA.
 
 ## Integrator figures
 
 | Quantity | Fast mode | Low-power mode | Conditions | Source |
 |---|---|---|---|---|
-| Open-loop DC gain | 71.9 dB | 64.1 dB | tt, vout 0.4 to 1.2 V | model bench fit, extracted |
-| Gain-bandwidth product | 7.11 MHz (4.95 at ss_hot) | 0.77 MHz (0.54 at ss_hot) | tt | model bench fit, extracted |
-| Loop crossover of the gain-2 loop | 2.36-3.72 MHz | 0.27-0.49 MHz | five corners | extracted |
-| Loop gain at 1 Hz | 64.7-66.1 dB | 57.5-58.3 dB | five corners, vin 0.4 V | extracted |
-| Loop gain at vin = 0.2 and 0.6 V | 55.3 dB or more | 53.2 dB or more | five corners | extracted |
-| Slew rate, rising and falling | 5.1 and 5.9 V/us (3.8 at ss_hot) | 0.48 and 0.54 V/us (0.35 at ss_hot) | tt, large step into 2 pF | model bench, extracted |
-| Integral nonlinearity over 0.2-0.6 V | 0.49 mV (fs_hot) | 0.22 mV (fs_hot) | at vout, best-fit line | extracted |
-| Input range | 0.2 to 0.6 V | 0.2 to 0.6 V | pair headroom at 0.2 V: 70 mV (fast), 67.5 mV (low power) at fs_hot | extracted |
+| Open-loop DC gain | 72.9 dB | 65.1 dB | tt, vout 0.4 to 1.2 V | model bench fit, extracted |
+| Gain-bandwidth product | 7.06 MHz (5.30 at ss_cold) | 0.78 MHz (0.54 at ss_cold) | tt | model bench fit, extracted |
+| Input pair's gm, 2 pi GBW Cc | 131-185 uS (155 at tt) | 22.6-37.9 uS (29.3 at tt) | five corners, Cc measured at the corner | model bench, extracted |
+| Loop crossover of the gain-2 loop | 2.53-4.01 MHz | 0.27-0.56 MHz | five corners | extracted |
+| Loop gain at 1 Hz | 65.8-67.4 dB | 57.7-60.1 dB | five corners, vin 0.4 V | extracted |
+| Loop gain at vin = 0.2 and 0.6 V | 55.3 dB or more | 54.1 dB or more | five corners | extracted |
+| Slew rate, rising and falling | 5.1 and 5.3 V/us (4.5 at ss_hot) | 0.48 and 0.53 V/us (0.42 at ss_hot) | tt, large step into 2 pF | model bench, extracted |
+| Integral nonlinearity over 0.2-0.6 V | 0.71 mV (fs_hot) | 0.32 mV (fs_hot) | at vout, best-fit line | extracted |
+| Input range | 0.2 to 0.6 V | 0.2 to 0.6 V | pair headroom at 0.2 V: 71.2 mV (fast), 67.2 mV (low power) at fs_hot | extracted |
 | Output range | 0.4 to 1.2 V | 0.4 to 1.2 V | | extracted |
-| PSRR at 1 kHz, input-referred | 72.7 dB | 72.9 dB | tt | extracted |
-| PSRR at 100 kHz, input-referred | 32.7 dB | 34.0 dB | tt | extracted |
-| Output noise density at 1 kHz | 128 nV/rtHz | 152 nV/rtHz | tt, with the 10 kOhm source | extracted |
+| pbias kick and decay after the 0.4 V step | 3.5-3.9 mV, 0.37-0.46 us | 2.3-3.0 mV, 0.83-1.33 us | five corners | extracted |
+| PSRR at 1 kHz, input-referred | 72.6 dB | 72.8 dB | tt | extracted |
+| PSRR at 100 kHz, input-referred | 32.5 dB | 34.0 dB | tt | extracted |
+| Output noise density at 1 kHz | 121 nV/rtHz | 147 nV/rtHz | tt, with the 10 kOhm source | extracted |
 | Output noise density at 100 kHz | 97 nV/rtHz | 127 nV/rtHz | tt | extracted |
-| Integrated output noise, 1 Hz to 100 MHz | 185 uV rms | 125 uV rms | tt | extracted |
-| of which the divider | 104 uV rms (31% of the power) | 58 uV rms (21%) | tt | extracted |
-| of which the 10 kOhm source | 57 uV rms | 20 uV rms | tt | extracted |
-| Distortion of a full-scale sine (0.4 to 1.2 V) | -74.4 dB at 327 kHz | -74.1 dB at 32.7 kHz | tt; about -99 dB at a tenth of each frequency | model |
-| Mode-change kick of vout | 25-35 mV (change to fast) | 24-42 mV (change to low power) | five corners, after a long stay at an output extreme | extracted |
-| Recovery to 0.4 mV after a mode change | 0.92-1.21 us (to fast) | 2.60-3.67 us (to low power) | five corners | extracted |
+| Integrated output noise, 1 Hz to 100 MHz | 186 uV rms | 125 uV rms | tt | extracted |
+| of which the divider | 105 uV rms (32% of the power) | 58 uV rms (22%) | tt | extracted |
+| of which the 10 kOhm source | 56 uV rms | 20 uV rms | tt | extracted |
+| Distortion of a full-scale sine (0.4 to 1.2 V) | -74.4 dB at 327 kHz | -74.1 dB at 32.7 kHz | tt; about -99 dB at a tenth of each frequency | model, with the tt parameters of the earlier core (doc/model.md) |
+| Mode-change kick of vout | 27.1-34.0 mV (change to fast) | 25.1-41.9 mV (change to low power) | five corners, after a long stay at an output extreme | extracted |
+| Recovery to 0.4 mV after a mode change | 0.97-1.24 us (to fast) | 2.16-4.99 us (to low power) | five corners | extracted |
 | Bias block current (core, Iu and start-up detector) | 2.07-3.67 uA | 0.80-1.42 uA | five corners, 1.7 V | extracted |
-| Bias core current I0 | 0.277-0.478 uA (0.358 at tt) | same | five corners, 1.7 V | extracted |
-| Start-up from a 1 us supply ramp | 3.4 us | 1.9 us | tt, 1.7 V | extracted |
-| Start-up from a 1 ms supply ramp | 0.87 ms | 0.87 ms | tt, 1.7 V, from the start of the ramp | extracted |
-| Area, op-amp core | 10881 um2 | | bounding box | layout |
-| Area, divider with Cf | 4960 um2 | | bounding box | layout |
+| Bias core current I0 | 0.277-0.478 uA (0.362 at tt) | same | five corners, 1.7 V | extracted |
+| Start-up from a 1 us supply ramp | 3.2-3.9 us | 3.2-3.9 us | five corners, 1.7 V | extracted |
+| Start-up from a 1 ms supply ramp | 0.85-0.89 ms | 0.85-0.88 ms | five corners, 1.7 V, from the start of the ramp | extracted |
+| Area, whole macro | 24951 um2 | | bounding box, 170.5 x 146.4 um | layout |
+| Area, op-amp core | 12688 um2 | | bounding box, 129.1 x 98.3 um | layout |
+| Area, divider with Cf | 4960 um2 | | bounding box, 36.2 x 137.1 um | layout |
+| Area, bias | 3608 um2 | | bounding box, 85.9 x 42.0 um | layout |
 | Area, mode receiver | 1072 um2 | | bounding box, 38.96 x 27.51 um | layout |
 
 The PSRR and noise figures come from `signoff sim signoff/bhima.toml BENCH --corner tt` with the
-benches psrr and noise, run on 2026-12-25. The bias and start-up ramp figures come from the startup
-bench (`--at ramp=1e-6` and `--at ramp=1e-3`) on the constant-gm bias, which the table of rows above
-predates. The noise figures are small-signal estimates from .noise around the operating point,
-because ngspice has no periodic noise analysis and its devices are silent in transient. They are
-not the noise of a sampled value: the SAR's own switch and kT/C (45.5 uV rms on 2 pF) add to them.
-The divider is the largest single contributor, but the core's transistors together give about
-half of the output noise power (52% in fast mode, 56% in low power, read from the same runs'
-per-device totals), and the 10 kOhm source and Rz most of the rest. Either way the integrated noise
-stays above the sampling capacitor's kT/C.
+benches psrr and noise, run on 2026-12-25 with all four leaves extracted. The noise figures are
+small-signal estimates from .noise around the operating point, because ngspice has no periodic
+noise analysis and its devices are silent in transient. They are not the noise of a sampled
+value: the SAR's own switch and kT/C (45.5 uV rms on 2 pF) add to them. The divider is the
+largest single contributor, but the core's transistors together give about half of the output
+noise power (51% in fast mode, 58% in low power, read from the same runs' per-device totals), and
+the 10 kOhm source and Rz most of the rest. Either way the integrated noise stays above the
+sampling capacitor's kT/C.
 
 With a 1 ms ramp the bias current follows the supply and settles once the supply passes about
 1.44 to 1.52 V, so the figure measures the ramp rather than the start-up circuit.
@@ -115,8 +123,14 @@ The bias is a constant-gm beta multiplier. Its diode and its K = 4 device are bo
 a res_high_po resistor, so I0 R = n Vt ln K and gm of the core devices follows 1/R. The bias holds
 gm constant, not the current. The input pair, near weak inversion, has gm1 = Ipair/(n Vt), which
 then follows 1/R over temperature and process, while the core current moves from -23% (ss_cold) to
-+34% (ff_hot) of its 0.358 uA at tt. The startup bench reads n = 1.37 to 1.40 over the five
++34% (ff_hot) of its 0.362 uA at tt. The startup bench reads n = 1.37 to 1.42 over the five
 corners. A start-up detector injects current until the core runs, then turns off.
+
+What the bias holds is shown by the pair's gm, which the model bench reads as 2 pi GBW Cc with Cc
+measured at each corner: 131 uS at ss_cold and 140 uS at ss_hot in fast mode (+7% over 105 C)
+while I0 rises by 31% between the same corners, and 131 to 185 uS over all five corners, where the
+process moves gm as well. pbias leaves the bias through an 83.9 kOhm filter with no bypass, so the
+output step kicks it by 3.5 to 3.9 mV in fast mode and it relaxes with 0.37 to 0.46 us.
 
 The bias is drawn (85.9 x 42.0 um) and signed off alone by `signoff run signoff/bhima_bias.toml`
 (SIGNOFF PASS, Magic and KLayout DRC, netgen LVS). MN1, MN2 and the 20 mirror units are one array of
@@ -161,12 +175,36 @@ The ports are placed for the macro, in the cell's own coordinates (origin at its
 | fm | met2 | 0.3 um wire to the top edge, x 22.23-22.53 |
 | fm_b | met2 | 0.3 um wire to the top edge, x 32.97-33.27 |
 
-With the extracted receiver in the whole buffer at tt (`signoff sim signoff/bhima.toml supply`,
-`loop` and `startup`), the supply current is 86.0 uA in fast mode and 14.3 uA in low power. With
-the pin held at vdd/2 the Schmitt trigger stays in fast mode and the buffer draws 86.2 uA, and with
-the pin open it draws 14.3 uA in low power. The phase margin is 83.1 deg with the pin at vdd/2 and
-85.1 deg with it open, and start-up from a 100 us ramp to 1.7 V takes 79.4 us in fast mode and
-76.1 us in low power.
+In the whole buffer (all leaves extracted) the supply current at tt is 86.6 uA in fast mode and
+14.4 uA in low power. With the pin held at vdd/2 the receiver comes up in one defined mode and
+holds it through its hysteresis: in the supply bench at tt it is low power, drawing 17.0 uA, and
+in the loop bench it is fast mode at tt and ff_hot and low power at the other corners. The phase
+margin is 75.1 deg or more with the pin at vdd/2 and 81.0 deg or more with it open.
+
+## The macro
+
+bhima_buffer is drawn as one macro of 170.5 x 146.4 um (24951 um2 against a budget of
+25000 um2) by layout/bhima_buffer.py, which places the four drawn leaves and joins their ports with
+straight straps. The divider stands at the left, next to the core's inverting input, so fb runs
+only 5 um on met4. The bias and the mode receiver sit under the core, below a channel of three met3
+tracks for pbias, fm and fm_b, from which met4 risers reach the core's inner ports. vout crosses the
+core on met4 to a met3 finger off Cf's bottom plate, clear of the capacitor. vdd and vss reach
+every leaf's rails through met5 straps from two met4 spines at the left edge. `make layout` writes
+build/gds/bhima_buffer.gds and, with Magic, build/lef/bhima_buffer.lef, in which each pin is on
+its own met4 shape and every other shape is an obstruction. Neither file is committed.
+
+`signoff run signoff/bhima_buffer.toml` checks the macro as one: DRC in Magic and KLayout, LVS of
+the whole flattened layout against every cell file, the LEF check, and the settling rows on the
+macro extracted with its wiring between the leaves. It ended in SIGNOFF PASS on 2026-12-25, and a
+planted crossing of fm and fm_b at the top is caught by its LVS.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| 0.1% settling, fast mode | 1 us | 0.475 us | fs_hot | extracted macro |
+| 0.1% settling, low power | 8 us | 3.990 us | ss_cold | extracted macro |
+| Area | 25000 um2 | 24951 um2 | bounding box | layout |
+
+![Layout of the bhima_buffer macro](bhima_buffer_layout.png)
 
 ## Mode controller
 
@@ -180,24 +218,24 @@ checks are described in the notes "Mode controller (bhima_ctrl)".
 | Wait | Clocks | Time | Source |
 |---|---|---|---|
 | After reset | 2200 | 220 us | start-up limit 200 us plus low-power settling 8 us, with margin |
-| After a change to fast mode | 19 | 1.9 us | longest recovery to 0.4 mV, 1.23 us (ff_hot_rchigh), plus 50% |
-| After a change to low power | 55 | 5.5 us | longest recovery to 0.4 mV, 3.61 us (ss_hot), plus 50% |
+| After a change to fast mode | 20 | 2.0 us | longest recovery to 0.4 mV, 1.31 us (ff_hot_rchigh), plus 50% |
+| After a change to low power | 75 | 7.5 us | longest recovery to 0.4 mV, 4.98 us (ss_cold), plus 50% |
 
-The recoveries come from the acquire bench with the controller in d_cosim and the core and divider
+The recoveries come from the acquire bench with the controller in d_cosim and all four leaves
 extracted, over the five corners and the seven crossings, run with `signoff sim` on 2026-12-25.
 
 | Check | Result | Source |
 |---|---|---|
 | ctrl_bench, Verilator, around the model | 0 failures | RTL and model |
 | ctrl_reset, Icarus | 0 unknown outputs on the RTL and on the gate-level netlist | RTL, netlist of kit cells |
-| Stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate | 0 routing violations, setup slack 77.7 ns, hold slack 0.099 ns | routed layout |
+| Stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate | 0 routing violations, setup slack 77.8 ns, hold slack 0.111 ns | routed layout |
 | Area | 125 cells, 1320 um2, on a 55.1 x 55.1 um die | routed layout |
 
 ## Curves
 
 ![Settling of a 0.6 to 1.0 V step into 2 pF at tt in both modes](settling.png)
 
-Settling at tt, from `signoff run signoff/bhima.toml` of 2026-12-25 (extracted core and divider).
+Settling at tt, from `signoff run signoff/bhima.toml` of 2026-12-25 (all four leaves extracted).
 The inset shows the error against the final value, with the 0.4 mV band shaded.
 
 ![Loop gain and phase of the gain-2 loop at tt](loop_gain.png)
@@ -213,6 +251,8 @@ Input offset of the 30 mismatch samples at each offset corner, from the same run
 ![Layout of bhima_divider](bhima_divider_layout.png)
 
 ![Layout of bhima_mode](bhima_mode_layout.png)
+
+![Layout of bhima_bias](bhima_bias_layout.png)
 
 The layout pictures are made from the drawn GDS by layout/plot_layout.py, the curves from the run
 folders by doc/plot_curves.py (`make plots`).

@@ -331,6 +331,18 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     0.57-1.46 mV over the five corners (after item 39) and recoveries of at most 1.21 us and
     3.67 us, now read in the shorter windows that the waits leave.
 
+49. **Waits short of their margin after the bias and the mirror changed.** With the constant-gm
+    bias (item 42), whose current falls 23% at ss_cold, and the larger mirror (item 44), the
+    acquire bench on all four extracted leaves gave a recovery to 0.4 mV of 4.55 us after a change
+    to low power at ss_cold (3.67 us before), and 1.31 us after a change to fast at
+    ff_hot_rchigh. Both still lay inside the 1.9 us and 5.5 us waits, but without the 50% margin
+    that item 40 set. The recovery is read inside the window that the wait leaves, and the tail
+    near the 0.4 mV band reached past it: with a 6.9 us wait the same bench read 4.93 us, with
+    7.4 us 4.98 us at ss_cold (4.37 us at sf_cold, the longest crossing). Fix: the waits by the
+    same rule on the figure that no longer moved with the window, TO_FAST_WAIT = 20 (2.0 us) and
+    TO_LP_WAIT = 75 (7.5 us). The runs were `signoff sim` of the acquire bench at the five corners
+    and at the seven crossings (signoff/crossings/bhima_crossings.toml).
+
 ## Benches added with the datasheet
 
 41. **Figures from a dead circuit.** Read again before landing, three benches could print a number

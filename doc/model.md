@@ -37,8 +37,10 @@ C_fb gives the doublet that carries the slow end of fast-mode settling.
 
 ## Parameters
 
-Defaults are the typical corner's figures (model bench, `signoff sim signoff/bhima.toml model
---corner tt`, extracted core and divider, bhima_mode and bhima_bias from their schematics). A
+Defaults are the typical corner's figures from a model bench run (`signoff sim
+signoff/bhima.toml model --corner tt`) made with the core and the divider extracted and the mode
+receiver and the bias on their schematics, before the mirror was enlarged; they serve the
+controller's testbench. The model bench measures each corner's own figures at run time. A
 bench can replace all of them at run time with `+params=FILE`, a file of "NAME value" lines (the
 model bench writes model_params.txt in this form). The file must name each of the 28 figures
 exactly once, with positive values except VOS and KICK: an unreadable file, an unknown, repeated or
@@ -88,34 +90,37 @@ the last 1 us, timed from the input's 50% point as in the settle bench.
 pbias is held in the loop runs because the output reaches it through the load's gate-drain
 capacitance, and from there returns to vout through the load and to fb through the tail. In AC
 that path bends T and v(fb)/v(vout) below 1 MHz and so moves the fitted GBW, p2 and divider, while
-in the step its two returns nearly cancel (design notes, item 43). The model has no pbias path.
+in the step its two returns nearly cancel (design notes, item 46). The model has no pbias path.
 
 The measurements are in
 benches/meas/model_fit.py, with their tests in tests/test_model_fit.py; tests/test_model.py holds
 the model to known answers and to bad parameter files.
 
-Results of `signoff sim signoff/bhima.toml model --corner CORNER` at each corner (model figures
-fitted on the extracted core and divider; "transistors" is that run's settle deck):
+Results of the model bench in `signoff run signoff/bhima.toml` of 2026-12-25, with all four leaves
+extracted ("transistors" is that run's settle deck; gm1 is 2 pi GBW Cc, with CCA and CCB measured
+at the corner):
 
-| Corner | settle_err_pct | before pbias was held (%) | fast settling, model (us) | fast settling, transistors (us) | low-power settling, model (us) | GBW fast / lp (MHz) | p2 fast / lp (MHz) | SR rise fast / lp (V/us) | pm fast / lp, model (deg) | pm fast / lp, transistors (deg) | Cf, C_fb, Cx fast (pF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.47 | 0.42 | 0.469 | 0.476 | 2.92 | 7.12 / 0.777 | 35.6 / 5.09 | 5.14 / 0.479 | 82.9 / 86.0 | 83.2 / 85.4 | 0.504, 0.594, 0.122 |
-| ss_cold | 10.43 | 14.26 | 0.421 | 0.470 | 3.86 | 6.04 / 0.607 | 50.6 / 4.90 | 3.87 / 0.349 | 86.0 / 87.2 | 86.3 / 86.7 | 0.530, 0.566, 0.088 |
-| ss_hot | 5.93 | 11.02 | 0.4995 | 0.531 | 4.17 | 4.96 / 0.546 | 26.4 / 3.01 | 3.81 / 0.354 | 83.8 / 86.2 | 84.0 / 85.0 | 0.585, 0.641, 0.130 |
-| ff_hot | 1.66 | 1.55 | 0.4435 | 0.451 | 2.15 | 8.55 / 1.00 | 27.7 / 5.10 | 7.01 / 0.670 | 78.9 / 84.0 | 79.4 / 83.5 | 0.454, 0.605, 0.161 |
-| fs_hot | 1.07 | 2.73 | 0.5185 | 0.513 | 2.90 | 6.44 / 0.766 | 27.9 / 4.40 | 5.31 / 0.514 | 81.7 / 85.4 | 82.0 / 84.6 | 0.518, 0.634, 0.161 |
+| Corner | settle_err_pct | fast settling, model (us) | fast settling, transistors (us) | low-power settling, model (us) | GBW fast / lp (MHz) | gm1 fast / lp (uS) |
+|---|---|---|---|---|---|---|
+| tt | 3.05 | 0.490 | 0.475 | 2.79 | 7.06 / 0.781 | 155 / 29.3 |
+| ss_cold | 3.97 | 0.400 | 0.416 | 4.19 | 5.30 / 0.537 | 131 / 22.6 |
+| ss_hot | 9.31 | 0.405 | 0.446 | 3.48 | 5.68 / 0.639 | 140 / 26.9 |
+| ff_hot | 1.43 | 0.426 | 0.420 | 1.81 | 9.47 / 1.14 | 185 / 37.9 |
+| fs_hot | 4.48 | 0.502 | 0.480 | 2.46 | 7.21 / 0.876 | 159 / 32.9 |
 
-The model_settle row (at most 15%) holds at every corner, with 4.6 points to spare at ss_cold.
-The model is still the faster one at both slow corners. The part left is small-signal: about 2.3 fF
+The model_settle row (at most 15%) holds at every corner, with 5.7 points to spare at ss_hot, and
+the 5% goal is missed there alone (signoff/pending). The model is still the faster one at both
+slow corners. The part left is small-signal: about 2.3 fF
 of wiring between the pair's inn gate and o1 lets the first stage's output into fb, which the
-lumped divider cannot hold (design notes, item 43). Each corner's bench takes 47-51 s on one core, of
+lumped divider cannot hold (design notes, item 46). Each corner's bench takes 47-51 s on one core, of
 which 11-12 s is the Verilator build.
 
 The project row model_gbw_fast holds the fitted fast-mode GBW to the design budget of 5 MHz at tt
-(7.11 MHz). The planted fault tests/faults/ccb_switch_on_fm.patch ties CCB's switch to fm, so fast
-mode carries 6.0 pF: the bench then fits 4.26 MHz, and the model still follows the faulty
-transistors (settle_err_pct 3.9%, 0.648 us against 0.674 us), so the fault shows in the model's
-own figures rather than as a disagreement.
+(7.06 MHz). The planted fault tests/faults/ccb_switch_on_fm.patch ties CCB's switch to fm, so fast
+mode carries 6.0 pF: in the same run the bench fits 4.26 MHz. In an earlier run (core and divider
+extracted, first mirror) the model still followed the faulty transistors (settle_err_pct 3.9%,
+0.648 us against 0.674 us), so the fault shows in the model's own figures rather than as a
+disagreement.
 
 ## Long records
 
