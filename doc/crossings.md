@@ -98,3 +98,56 @@ The slowest fast-mode settling of all runs is still the passives-against-transis
 ff_hot_rchigh (0.698 us, limit 1 us), where Cf is high and C_fb low, so the lead overshoots and
 leaves a tail. It is inside the limit with 30% to spare, so it is kept as a recorded crossing
 rather than a sixth corner.
+
+
+## Run of 2026-12-25 on the drawn macro
+
+`make crossings` once more, with all four leaves (mode receiver, bias, core and divider)
+simulated from their extracted layouts: the constant-gm bias, the larger mirror and the folded
+divider. It took 22 minutes while the acquire bench ran beside it. Every row that the sign-off
+configuration judges was met at every crossing. The supply rows are printed for information
+(they are judged at tt alone). The constant-gm core current rises with temperature, so the
+supply is highest at the hot crossings (114.9 uA fast and 19.3 uA low power at ff_hot_1v7), and
+the low-power stretch of 15 uA is exceeded at the four hot crossings. With the pin at vdd/2 the
+receiver settles in one defined mode, which its hysteresis holds from the state each bench starts
+in: the supply bench finds low power at sf_cold and fast mode elsewhere, the loop bench low power
+at sf_cold and ss_cold_rclow.
+
+| Row | ff_hot_1v7 | fs_cold | sf_hot | sf_cold | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| gain_fast (V/V) | 1.9988 | 1.9987 | 1.9991 | 1.9991 | 1.9991 | 1.9990 | 1.9989 |
+| gain_lp (V/V) | 1.9979 | 1.9974 | 1.9980 | 1.9975 | 1.9975 | 1.9980 | 1.9980 |
+| gain_fast_mismatch (V/V) | 1.9965 | 1.9964 | 1.9968 | 1.9967 | 1.9968 | 1.9967 | 1.9966 |
+| gain_lp_mismatch (V/V) | 1.9956 | 1.9951 | 1.9956 | 1.9952 | 1.9952 | 1.9957 | 1.9957 |
+| headroom_fast (mV) | 172.5 | 192.5 | 366.9 | 490.8 | 393.3 | 269.6 | 199.9 |
+| headroom_lp (mV) | 169.7 | 187.5 | 367.6 | 486.7 | 389.7 | 269.2 | 197.8 |
+| pm_fast (deg) | 74.7 | 78.4 | 77.8 | 77.9 | 74.9 | 74.5 | 81.4 |
+| pm_lp (deg) | 80.4 | 82.3 | 81.7 | 81.7 | 80.1 | 79.9 | 84.6 |
+| pm_fast_range_ends (deg) | 74.1 | 77.8 | 77.2 | 77.1 | 74.2 | 73.9 | 80.9 |
+| pm_lp_range_ends (deg) | 79.1 | 80.6 | 80.2 | 79.7 | 78.2 | 78.5 | 83.4 |
+| loop_gain_fast_range_ends (dB) | 62.9 | 63.4 | 66.0 | 65.1 | 65.5 | 65.6 | 64.0 |
+| loop_gain_lp_range_ends (dB) | 58.2 | 57.2 | 58.5 | 56.2 | 56.6 | 58.9 | 58.8 |
+| settle_fast (us) | 0.44 | 0.484 | 0.522 | 0.548 | 0.448 | 0.443 | 0.686 |
+| settle_lp (us) | 1.72 | 2.79 | 2.51 | 3.15 | 2.22 | 1.78 | 2.97 |
+| startup (us) | 81.0 | 83.9 | 81.1 | 85.7 | 86.0 | 80.3 | 83.2 |
+| startup_ramp_1us (us) | 3.24 | 3.61 | 3.67 | 3.69 | 3.15 | 3.43 | 3.73 |
+| startup_ramp_1ms (us) | 852.1 | 880.2 | 856.4 | 890.9 | 891.5 | 845.0 | 876.1 |
+| idd_fast (uA) | 114.9 | 76.2 | 93.9 | 70.2 | 84.0 | 111.8 | 91.9 |
+| idd_lp (uA) | 19.3 | 12.7 | 15.5 | 11.5 | 13.8 | 18.4 | 15.7 |
+| idd_pin_mid (uA) | 115.5 | 76.2 | 94.1 | 14.0 | 84.0 | 112.1 | 93.4 |
+| idd_pin_open (uA) | 19.3 | 12.7 | 15.5 | 11.5 | 13.8 | 18.4 | 15.7 |
+| pm_pin_mid (deg) | 74.7 | 78.4 | 77.8 | 81.7 | 80.1 | 74.5 | 81.4 |
+| pm_pin_open (deg) | 80.4 | 82.3 | 81.7 | 81.7 | 80.1 | 79.9 | 84.6 |
+
+The gain-mismatch rows give the low end of mean - 3 sigma over 30 samples. The slowest fast-mode
+settling is again ff_hot_rchigh (0.686 us, limit 1 us).
+
+The acquire bench, which `make crossings` does not run, was run once at each crossing with
+`signoff sim signoff/crossings/bhima_crossings.toml acquire --corner CROSSING` to set the
+controller's waits (design notes, item 49), with a 7.4 us wait after a change to low power:
+
+| Figure | ff_hot_1v7 | fs_cold | sf_hot | sf_cold | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| err_mv, worst kept sample (mV) | 0.71 | 1.10 | 0.55 | 0.76 | 0.95 | 0.75 | 0.69 |
+| recovery after a change to fast (us) | 0.99 | 0.92 | 1.07 | 0.84 | 0.72 | 0.92 | 1.31 |
+| recovery after a change to low power (us) | 2.23 | 4.05 | 3.81 | 4.37 | 3.54 | 2.14 | 2.95 |
