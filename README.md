@@ -25,12 +25,12 @@ controller is synthesisable SystemVerilog (rtl/).
 
 ## Results
 
-From `signoff run signoff/bhima.toml` of 2026-12-25, which ended in SIGNOFF PASS, with all four
+From `signoff run signoff/bhima.toml` in CI on a clean clone of 2026-12-25, which ended in SIGNOFF
+PASS, with all four
 leaves (mode receiver, bias, core and divider) simulated from their extracted layouts (Magic,
 C only). Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot
 (1.9 V, 85 C) and fs_hot (1.7 V, 85 C). The worst case over the corners is given unless a corner
-is named. The acquire rows come from `signoff sim signoff/bhima.toml acquire` at the five corners,
-run again after the controller's waits were re-derived (design notes, item 49).
+is named.
 
 | Row | Limit | Fast mode | Low-power mode | Source |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ run again after the controller's waits were re-derived (design notes, item 49).
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |
 | Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
 | Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |
-| Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.769 ns, hold 0.111 ns | | stock flow |
+| Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.620 ns (slow), hold 0.123 ns (fast) | | stock flow |
 | Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 1.4% (ff_hot) to 9.3% (ss_hot); the 5% goal is missed at ss_hot | | model fitted on the extracted leaves |
 
 Each drawn leaf has its own configuration (signoff/bhima_core.toml, bhima_divider.toml,
@@ -104,9 +104,9 @@ configuration in signoff/ and prints signoff/pending. It needs:
 - for the mode controller, Verilator 5, Icarus Verilog 13, Yosys with read_slang and
   OpenROAD-flow-scripts under $FLOW_HOME.
 
-`.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-25 it took
-8 minutes on 8 cores. The acquire bench, with the controller in it, is the longest run at 5.5 to
-6.1 minutes a corner, and the corners run side by side.
+`.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-25, with an
+empty HOME, it took 9 minutes on 8 cores. The acquire bench, with the controller in it, is the
+longest run at about 6 minutes a corner, and the corners run side by side.
 
 ## Layout of the project
 

@@ -56,7 +56,7 @@ An applied pulse always gives two changes, to the requested mode and back.
 |---|---|---|
 | ctrl_bench | Verilator, with the buffer's real-number model at its typical parameters | failures = 0; 97 fast and 11 low-power samples kept, 53 repeated; worst kept error 0.49 mV against a tolerance of 4 mV |
 | ctrl_reset | Icarus, on the RTL and on a yosys netlist of sky130_fd_sc_hd cells (96 cells, 981 um2) with the PDK's functional models | unknown_outputs = 0 on both |
-| ctrl_flow | the stock OpenROAD flow on sky130hd | route_violations = 0; setup slack 77.748 ns (slow), 79.045 ns (fast); hold slack 0.846 ns (slow), 0.099 ns (fast) |
+| ctrl_flow | the stock OpenROAD flow on sky130hd | route_violations = 0; setup slack 77.620 ns (slow), 78.998 ns (fast); hold slack 0.910 ns (slow), 0.123 ns (fast) |
 
 ctrl_bench checks every clock against these rules: `ready` low in the clock before `fast`
 changes, `fast` changing exactly one clock after `ready` falls or exactly at the end of a wait,

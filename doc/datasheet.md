@@ -15,7 +15,8 @@ Every figure below names its source and the run that made it.
 
 - *Extracted*: all four leaves (mode receiver, bias, op-amp core and divider) simulated from their
   drawn layouts (Magic, C only). Unless stated otherwise this is `signoff run
-  signoff/bhima.toml` of 2026-12-25 over the five corners below, which ended in SIGNOFF PASS.
+  signoff/bhima.toml` in CI on a clean clone of 2026-12-25 over the five corners below, which
+  ended in SIGNOFF PASS.
 - *Extracted macro*: the whole buffer extracted as one from its top-level GDS, with the wiring
   between the leaves (`signoff run signoff/bhima_buffer.toml` of 2026-12-25, SIGNOFF PASS).
 - *Schematic*: every block on its schematic.
@@ -63,8 +64,7 @@ the limit, as a share of the limit (for the gain, of the 0.5% that the limit all
 | Whole circuit into the SAR under bhima_ctrl, worst kept sample | 4 mV at tt, 10 mV | 0.80 mV at tt, 2.08 mV (fs_hot) | | 79% | extracted, controller RTL |
 | Model against transistors, fast settling | 15% | 1.4% (ff_hot) to 9.3% (ss_hot) | | 38% | model and extracted |
 
-The function rows come from `signoff sim signoff/bhima.toml acquire` at the five corners, run after
-the controller's waits were re-derived (design notes, item 49). The offset rows run at tt,
+The offset rows run at tt,
 ss_cold, ss_hot and ff_hot; their mean is -0.23 to -0.41 mV (the
 systematic offset). The stretch rows are an offset sigma of 1.0 mV, missed by 0.3% to 4.9%, and a
 low-power current of 15 uA, met with 14.4 uA.
@@ -228,8 +228,8 @@ extracted, over the five corners and the seven crossings, run with `signoff sim`
 |---|---|---|
 | ctrl_bench, Verilator, around the model | 0 failures | RTL and model |
 | ctrl_reset, Icarus | 0 unknown outputs on the RTL and on the gate-level netlist | RTL, netlist of kit cells |
-| Stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate | 0 routing violations, setup slack 77.8 ns, hold slack 0.111 ns | routed layout |
-| Area | 125 cells, 1320 um2, on a 55.1 x 55.1 um die | routed layout |
+| Stock OpenROAD flow, sky130hd, slow and fast corners, 5% derate | 0 routing violations, setup slack 77.6 ns, hold slack 0.123 ns | routed layout |
+| Area | 131 cells, 1396 um2, and 30 taps on a 55.2 x 55.2 um die | routed layout |
 
 ## Curves
 
