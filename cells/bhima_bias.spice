@@ -2,7 +2,7 @@
 
 * A constant-gm beta multiplier: the diode MN1 and the K = 4 device MN2 are both nfet_01v8, so
 * I0 R = n Vt ln K (about 50 mV) and gm of MN1 follows 1/R. The bias holds gm constant, not the
-* current: I0 moves with Vt and R (-23% at ss_cold, +33% at ff_hot), so that the pair, near weak
+* current: I0 moves with Vt and R (-23% at ss_cold, +34% at ff_hot), so that the pair, near weak
 * inversion, keeps gm1 = Ipair/(n Vt) over temperature and process.
 * The core runs at a fixed 0.36 uA (tt) in both modes; the mode switches the mirror that feeds the
 * pbias diode. With fm and fm_b both low (break-before-make) the pfet half of the mirror's gate
@@ -83,8 +83,9 @@ XMPD2 pdio pdio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8
 
 * PBIAS FILTER
 * The filter makes a mode change move the core's currents slower than the loop can follow. With the
-* gates on the diode the change to fast kicked vout by 106 mV at tt, with the filter 29 mV.
-XRF pdio pbias vss sky130_fd_pr__res_high_po_0p69 l=177   $ 83 kOhm into the core's 3.6 pF of mirror gates: tau 0.3 us
+* gates on the diode the change to fast kicked vout by 106 mV at tt, with the filter 27-34 mV. It has
+* no bypass, so an output step kicks pbias by 3.5-3.9 mV, which relaxes in about 0.4 us (fast mode).
+XRF pdio pbias vss sky130_fd_pr__res_high_po_0p69 l=177   $ 83 kOhm into the 3.6 pF of PMOS gates that pbias drives
 
 * START-UP DETECTOR
 * While ng is low the detector holds su high and XMSU injects from pg into ng. Once ng is up, XMSD

@@ -31,7 +31,7 @@ XMB4 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=5.22 as=6.96 pd=1
 * first cut (20 a side) keeps Vgs, and so the pair's headroom and the systematic offset.
 XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=4.2 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74   $ W/L 20 a side: Vgs 0.43 V at ff_hot, leaves the pair 0.17 V of Vsd
 XMN2 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=4.2 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74   $ 353 um2 a side: 5.46 mV um gives 0.41 mV, 0.5 mV at the input
-XMN3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=4.2 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74   $ 7 um fingers in three rows of 45 um, the pair's ring width
+XMN3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=4.2 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74   $ 7 um fingers in three rows of 45 um, the first mirror's row length
 XMN4 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=4.2 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74
 XMN5 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=4.2 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74
 XMN6 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=4.2 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74

@@ -63,6 +63,13 @@ def resistors(layout):
     return child, pads
 
 
+def strip_to_trunk(cell, x, trunk_x, y):
+    """A device strip's met1 up to met2 at y, along to a met3 trunk, and down onto it."""
+    via_stack(cell, x, y, "met1", "met2")
+    hline(cell, x, trunk_x, y)
+    drop(cell, trunk_x, y)
+
+
 def draw(layout):
     cell = layout.create_cell("bhima_bias")
 
@@ -156,12 +163,8 @@ def draw(layout):
     # ---- SWITCH NMOS AND START-UP NMOS (above the array's ring)
     swn = mos_row(cell, 43.4, 21.2, 2, 0.5, "t", "n")  # XMSWN: pdio, gate fm, nsw
     x_swn_pdio, x_swn_nsw = swn["strips"]
-    via_stack(cell, x_swn_pdio, 22.7, "met1", "met2")
-    hline(cell, x_swn_pdio, X_PDIO, 22.7)
-    drop(cell, X_PDIO, 22.7)
-    via_stack(cell, x_swn_nsw, 21.7, "met1", "met2")
-    hline(cell, x_swn_nsw, X_NSW, 21.7)
-    drop(cell, X_NSW, 21.7)
+    strip_to_trunk(cell, x_swn_pdio, X_PDIO, 22.7)
+    strip_to_trunk(cell, x_swn_nsw, X_NSW, 21.7)
     x_fm = 40.8
     y_fm = swn["bar"]["t"]
     x_gate = sum(swn["gates"][0]) / 2
@@ -210,12 +213,8 @@ def draw(layout):
     # XMSU: pg, gate su, ng
     msu = mos_row(cell, 83.5, 20.4, 2, 0.5, "t", "n")
     x_su_pg, x_su_ng = msu["strips"]
-    via_stack(cell, x_su_pg, 20.9, "met1", "met2")
-    hline(cell, x_su_pg, X_PG, 20.9)
-    drop(cell, X_PG, 20.9)
-    via_stack(cell, x_su_ng, 21.9, "met1", "met2")
-    hline(cell, x_su_ng, X_NG, 21.9)
-    drop(cell, X_NG, 21.9)
+    strip_to_trunk(cell, x_su_pg, X_PG, 20.9)
+    strip_to_trunk(cell, x_su_ng, X_NG, 21.9)
     x_su = sum(msu["gates"][0]) / 2
     via_stack(cell, x_su, msu["bar"]["t"], "met1", "met2")
     vline(cell, x_su, msu["bar"]["t"], Y_INV_N + 0.21, "met2", WIRE)
