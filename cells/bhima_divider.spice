@@ -1,4 +1,4 @@
-.subckt bhima_divider vout fb vss
+.subckt bhima_divider vout inn vss g4 g4_b
 
 * The gain 1 + R1/R2 = 2 rests on matching alone: equal units at one width, length and
 * orientation, interdigitated with dummies. At 1.41 um the kit's 2.06 %um gives 0.12% a unit
@@ -27,9 +27,24 @@ XR7B mid7 nf vss sky130_fd_pr__res_high_po_1p41 l=107.565
 XR8A nf mid8 vss sky130_fd_pr__res_high_po_1p41 l=107.565
 XR8B mid8 vss vss sky130_fd_pr__res_high_po_1p41 l=107.565
 
-* LEAD CAPACITOR
-* Cf across R1 cancels the pole of R1||R2 with fb's capacitance C_fb (R1 Cf = R2 C_fb). C_fb is
-* mostly the pair's gate capacitance, so it was fitted from the feedback factor of the extracted
-* core and divider: C_fb/Cf is 1.08-1.33 fast and 0.97-1.15 low power over the corners.
-XCF fb vout sky130_fd_pr__cap_mim_m3_1 w=17.0 l=17.0   $ 0.59 pF: the shortest worst-case fast settling of the sizes tried
+* TAP SWITCHES
+* The gate line inn (the pair's inverting gate) is joined to fb at gain 2 and to ne at gain 4. No DC
+* current flows through the switches, so their resistance adds no gain error. Both taps sit at or
+* below 0.6 V, so nfets with the full gate drive pass them, and g4/g4_b break before they make.
+XSW2 inn g4_b fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1.1 kOhm at 1.7 V: a pole near 200 MHz with the gate line
+XSW4 inn g4 ne vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LEAD CAPACITORS
+* At gain 2, CFA and CFB together are Cf across R1, which cancels the pole of R1||R2 with the gate
+* line's capacitance C_fb (R1 Cf = R2 C_fb). C_fb is mostly the pair's gate capacitance, so Cf was
+* fitted from the feedback factor of the extracted core and divider. At gain 4 the same Cf left on
+* fb would make a pole-zero pair at 1.4 and 2.7 MHz that no lead at ne cancels, so CFA moves to ne,
+* across the upper six units (300 kOhm CFA = 100 kOhm C_fb), and CFB's plate goes to vss, where it
+* only loads vout.
+XCFA fa vout sky130_fd_pr__cap_mim_m3_1 w=10.57 l=10.57   $ 0.23 pF, about C_fb/3
+XCFB fbb vout sky130_fd_pr__cap_mim_m3_1 w=13.27 l=13.27   $ 0.36 pF: with CFA, the gain-2 Cf of 0.59 pF
+XSF2 fa g4_b fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSF4 fa g4 ne vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB2 fbb g4_b fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSB4 fbb g4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bhima_divider

@@ -1,25 +1,31 @@
-.subckt bhima_second_stage vdd vss o1 vout pbias fm fm_b
+.subckt bhima_second_stage vdd vss o1 vout pbias fm fm_b g4 g4_b
 
 * The mode pin raises Cc 1.7x and Rz 3x while Iu moves 6.7x, so GBW (gm1/Cc) and slew rate
-* (Itail/Cc) follow the current and Rz follows 1/gm2.
-*   fast (fm high)       Cc = CCA = 3.5 pF          Rz = RZA (2.3 kOhm)
-*   low power (fm low)   Cc = CCA + CCB = 6.0 pF    Rz = RZA + RZB (7.2 kOhm)
+* (Itail/Cc) follow the current and Rz follows 1/gm2. At gain 4 the feedback factor halves, and
+* CCC leaves the loop so that the crossover beta gm1/Cc holds in fast mode. Each switch follows
+* one pin, so the four states need no logic.
+*                      gain 2 (g4 low)                   gain 4 (g4 high)
+*   fast (fm high)     CCA + CCC = 3.5 pF                CCA = 1.75 pF
+*   low power          CCA + CCC + CCB = 6.0 pF          CCA + CCB = 4.2 pF
+*   Rz                 RZA (2.3 kOhm) fast, RZA + RZB (7.2 kOhm) low power, at both gains
 * MIM plates: capm (top) on the o1 side, met3 (bottom, the larger parasitic) on vout.
 
 * COMMON-SOURCE STAGE
 * The systematic-offset ratio (W/L)cs/(W/L)mirror = 2 (W/L)load/(W/L)tail asks for W/L 120, but at
-* l=1 the lvt NMOS needs more Vgs than the mirror at l=3: 6 instances left 1 mV of systematic
-* offset, 10 leave -0.1 to -0.3 mV over the corners in both modes.
-XMCS1 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16   $ 10 x W/L 20: 60 uA fast, gm2 1 mS
-XMCS2 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMCS3 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMCS4 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMCS5 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMCS6 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMCS7 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMCS8 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMCS9 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-XMCS10 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
+* l=1 the lvt NMOS needs more Vgs than the mirror at its longer l: 6 instances left 1 mV of systematic
+* offset, 10 leave -0.1 to -0.3 mV over the corners in both modes. The fingers were then doubled so
+* that o1 sits lower than the mirror's gate line: at vin = 0.1 V the pair's o1 side is the one
+* that leaves saturation first.
+XMCS1 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74   $ 10 x W/L 40: 60 uA fast, o1 25-35 mV lower than at W/L 20
+XMCS2 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74   $ loop gain at vin = 0.1 V, gain 4, fs_hot: 47.9 dB fast (44.3 at W/L 20)
+XMCS3 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMCS4 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMCS5 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMCS6 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMCS7 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMCS8 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMCS9 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+XMCS10 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
 * CURRENT-SOURCE LOAD
 XMP1 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48   $ 6 x 10 units = 30 Iu: 60 uA fast, 9 uA low power
@@ -36,20 +42,25 @@ XSRZ n1 fm z vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58
 
 * MILLER CAPACITORS
 * cap_mim_m3_1 gives 2 fF/um2 on (w + 0.15)(l + 0.15).
-XCCA z vout sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7   $ 3.50 pF: fast crossover 1.7 MHz at ss, 0.1% settling inside 1 us
+XCCA z vout sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43   $ 1.75 pF, with CCC 3.50 pF: fast crossover 1.7 MHz at ss, 0.1% settling inside 1 us
+XCCC zc vout sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43   $ 1.75 pF, out of the loop at gain 4
+XSCA z g4_b zc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=8.58   $ as XSCC
 XCCB zb vout sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ 2.47 pF added in low power: crossover 0.2 MHz at ss
 XSCC z fm_b zb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=8.58   $ on the o1 side (0.5 V), so it has 1.2 V of drive
 
 * IDLE PLATE PARKING
-* In fast mode CCB's free plate is held at o1's quiescent voltage through a replica, so it never
-* floats and is switched back in with no charge step. The park path loads vout, through CCB, with
-* no less than 0.2 MOhm. One nfet of l=16 or longer has no valid model at ss, so two l=8 are used.
+* An idle plate (CCB's in fast mode, CCC's at gain 4) is held at o1's quiescent voltage through a
+* replica, so it never floats and is switched back in with no charge step. Each park path loads
+* vout, through its capacitor, with no less than 0.2 MOhm. One nfet of l=16 or longer has no valid
+* model at ss, so two l=8 are used.
 XSPK1 zb fm zp vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSPK2 zp fm vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSPK3 zc g4 zq vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSPK4 zq g4 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * REPLICA OF O1
 * vrep is within 10 mV of o1 at tt, ss_cold and ff_hot, so the charge step is under 25 fC.
 XMRP vrep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1 unit: 1 uA fast
-XMRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ the CS stage's current density; w=5 for the narrow finger's threshold
+XMRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ the CS stage's current density, with the narrow finger's threshold
 
 .ends bhima_second_stage
