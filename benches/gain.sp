@@ -1,8 +1,16 @@
 * bhima-buffer closed-loop gain and input headroom
-.param vdd=1.8 fast=1
+.param vdd=1.8 fast=1 gain4=0 gain4_open=0
+.csparam gnom={gain4 ? 4 : 2}
+.csparam vlo={gain4 ? 0.1 : 0.2}
+.csparam vhi={gain4 ? 0.3 : 0.6}
 Vdd vdd 0 {vdd}
 Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast 1k
+
+* GAIN PIN
+* gain4_open = 1 leaves the pin open through 1e15 ohm, because a parameter cannot remove an element.
+Vgain4 gsrc 0 {gain4*vdd}
+Rgain4 gsrc gain4 {1k + gain4_open*1e15}
 Vin vs 0 dc 0.4
 Rs vs vin 10k
 
@@ -10,9 +18,10 @@ Rs vs vin 10k
 * The leaves are instantiated here, with bhima_buffer's names and ports, because only a deck's own
 * instances keep their inner nets reachable (the pair's nodes) once the core is extracted.
 XMODE vdd 0 fast fm fm_b bhima_mode
+XGAIN vdd 0 gain4 g4 g4_b bhima_mode
 XBIAS vdd 0 fm fm_b pbias bhima_bias
-XCORE vdd 0 vin fb vout pbias fm fm_b bhima_core
-XDIV  vout fb 0 bhima_divider
+XCORE vdd 0 vin inn vout pbias fm fm_b g4 g4_b bhima_core
+XDIV  vout inn 0 g4 g4_b bhima_divider
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
 * 4kT/q AT THE RUN'S TEMPERATURE
@@ -21,16 +30,16 @@ Rkt ut4 0 1meg
 
 .control
 set num_threads=1
-dc Vin 0.2 0.6 0.005
+dc Vin $&vlo $&vhi 0.005
 let x = v(vs)
 let y = v(vout)
 
 * WORKING CIRCUIT
-* No figure is printed unless vout at vin = 0.4 V is within 10 mV of 0.8 V.
+* No figure is printed unless vout at mid-range is within 10 mV of 0.8 V.
 let mid = y[length(y)/2]
 let xmid = x[length(x)/2]
 let giveup = 0
-if abs(mid - 2*xmid) > 0.010
+if abs(mid - gnom*xmid) > 0.010
   let giveup = 1
   echo "note: vout $&mid V at vin $&xmid V: the amplifier does not follow"
 end
@@ -39,7 +48,7 @@ end
 set figure = gain
 .include meas/slope.inc
 
-* PAIR HEADROOM AT VIN = 0.2 V
+* PAIR HEADROOM AT THE BOTTOM OF THE RANGE
 * The smaller of the pair's two source-drain voltages, less 4kT/q, in mV.
 let vsda = v(xcore.x1.s)[0] - v(xcore.x1.d1)[0]
 let vsdb = v(xcore.x1.s)[0] - v(xcore.o1)[0]

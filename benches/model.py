@@ -124,17 +124,19 @@ def characterise(mode, cf=None):
 
 
 def miller_capacitors():
-    """CCA and CCB at the corner, from an AC run of the second stage's own sizes."""
+    """The gain-2 Miller capacitance (CCA + CCC) and CCB at the corner, from an AC run of the
+    second stage's own sizes."""
     text = (ROOT / "cells" / "bhima_second_stage.spice").read_text()
     sizes = {}
-    for name in ("XCCA", "XCCB"):
+    for name in ("XCCA", "XCCC", "XCCB"):
         match = re.search(rf"^{name}\s.*?\bw=([0-9.]+)\s+l=([0-9.]+)", text, re.M)
         if not match:
             raise BenchError(f"cells/bhima_second_stage.spice has no {name} with w= and l=")
         sizes[name] = match.groups()
-    parameters = {"wa": sizes["XCCA"][0], "la": sizes["XCCA"][1], "wb": sizes["XCCB"][0], "lb": sizes["XCCB"][1]}
+    parameters = {"wa": sizes["XCCA"][0], "la": sizes["XCCA"][1], "wc": sizes["XCCC"][0], "lc": sizes["XCCC"][1],
+                  "wb": sizes["XCCB"][0], "lb": sizes["XCCB"][1]}
     _, log = simulate("model_cc.sp", "miller", parameters)
-    return printed(log, "cca_pf") * 1e-12, printed(log, "ccb_pf") * 1e-12
+    return (printed(log, "cca_pf") + printed(log, "ccc_pf")) * 1e-12, printed(log, "ccb_pf") * 1e-12
 
 
 # ---- MODEL

@@ -3,14 +3,16 @@
 Vdd vdd 0 {vdd}
 Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast 1k
+Vgain4 gain4 0 0
 Vin vs 0 dc {vin}
 Rs vs vin 10k
 
 * LEAVES AS IN BHIMA_BUFFER, PROBE ON THE CORE'S OUTPUT
 XMODE vdd 0 fast fm fm_b bhima_mode
+XGAIN vdd 0 gain4 g4 g4_b bhima_mode
 XBIAS vdd 0 fm fm_b pbias bhima_bias
-XCORE vdd 0 vin fb vx pbias fm fm_b bhima_core
-XDIV  vout fb 0 bhima_divider
+XCORE vdd 0 vin inn vx pbias fm fm_b g4 g4_b bhima_core
+XDIV  vout inn 0 g4 g4_b bhima_divider
 Vprobe vx vout dc 0 ac 1
 Iprobe 0 vx dc 0 ac 0
 
@@ -24,7 +26,7 @@ set num_threads=1
 op
 let vo = v(vout)
 let vi = v(vin)
-let vdiff = v(vin) - v(fb)
+let vdiff = v(vin) - v(inn)
 let idiv = i(Vprobe)
 set okop = 0
 if abs(vo - 2*vi) < 0.010
@@ -38,14 +40,14 @@ echo "op_idiv = $&idiv"
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata loop.dat tl v(vin) v(fb) v(vout)
+wrdata loop.dat tl v(vin) v(inn) v(vout)
 
 * CLOSED LOOP, INPUT DRIVEN
-* Driving the input with the loop closed shows fb taking part of its charge from vin through the pair.
+* Driving the input with the loop closed shows inn taking part of its charge from vin through the pair.
 alter @Iprobe[acmag] = 0
 alter @Vprobe[acmag] = 0
 alter @Vin[acmag] = 1
 ac dec 50 1 1g
-wrdata closed.dat v(vin) v(fb) v(vout)
+wrdata closed.dat v(vin) v(inn) v(vout)
 .endc
 .end

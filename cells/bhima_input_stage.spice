@@ -17,14 +17,14 @@ XMT4 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 p
 * own mismatch. The n-well sits on vdd: the body effect adds 0.15-0.25 V of Vsg at the bottom of
 * the range (vin = 0.1 V at gain 4), which keeps the pair saturated above the mirror's Vgs at the
 * fast PMOS corners.
-XMA1 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ 288 um2 a side: 10.9 mV um gives 0.91 mV of pair offset
-XMA2 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ l=3, W/L 32 a side: at vin = 0.1 V and fs_hot the pair keeps 60 mV over 4kT/q (19 mV at l=2)
-XMA3 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ the longer gate raises |Vt| and Vsg more than it raises Vdsat, so the pair stays saturated lower
-XMA4 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ gm1 about 18% below the l=2 pair's, at the same gate area and so the same C_fb
-XMB1 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-XMB2 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-XMB3 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-XMB4 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+XMA1 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16   $ 288 um2 a side: 10.9 mV um gives 0.91 mV of pair offset
+XMA2 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16   $ l=4, W/L 18 a side: at vin = 0.1 V and fs_hot, 1.7 V, the pair keeps 78 mV over 4kT/q (46 mV at l=3)
+XMA3 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16   $ the longer gate raises |Vt| and Vsg more than it raises Vdsat, so the pair stays saturated lower
+XMA4 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16   $ gm1 a third below the l=2 pair's at the same gate area, so the same C_fb; Cc follows it
+XMB1 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16
+XMB2 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16
+XMB3 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16
+XMB4 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=3 ad=3.48 as=3.48 pd=7.16 ps=7.16
 
 * MIRROR LOAD
 * The lvt NMOS runs near weak inversion at its low Vgs, so gm_n/gm_p is 1.15-1.2 and its mismatch
