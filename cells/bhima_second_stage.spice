@@ -42,8 +42,8 @@ XSRZ n1 fm z vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58
 
 * MILLER CAPACITORS
 * cap_mim_m3_1 gives 2 fF/um2 on (w + 0.15)(l + 0.15).
-XCCA z vout sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43   $ 1.75 pF, with CCC 3.50 pF: fast crossover 1.7 MHz at ss, 0.1% settling inside 1 us
-XCCC zc vout sky130_fd_pr__cap_mim_m3_1 w=29.43 l=29.43   $ 1.75 pF, out of the loop at gain 4
+XCCA z vout sky130_fd_pr__cap_mim_m3_1 w=24.85 l=34.85   $ 1.75 pF, with CCC 3.50 pF: fast crossover 1.7 MHz at ss, 0.1% settling inside 1 us
+XCCC zc vout sky130_fd_pr__cap_mim_m3_1 w=24.85 l=34.85   $ 1.75 pF, out of the loop at gain 4
 XSCA z g4_b zc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=8.58   $ as XSCC
 XCCB zb vout sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ 2.47 pF added in low power: crossover 0.2 MHz at ss
 XSCC z fm_b zb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=8.58   $ on the o1 side (0.5 V), so it has 1.2 V of drive

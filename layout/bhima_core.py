@@ -1,19 +1,36 @@
 import klayout.db as db
 
 from drawing import (
-    BAR, BAR_GAP, RES_HEAD, TRUNK, bar_out, bus, drop, hline, mim, mos_row, new_layout, port,
-    rect, res_high_po, tap_ring, tap_strip, trunk, via1, via_stack, vline, write,
+    BAR, BAR_GAP, RES_HEAD, TRACK, TRUNK, bar_out, bus, drop, hline, mim, mos_row, new_layout, port, rect,
+    res_high_po, tap_ring, tap_strip, trunk, via1, via_stack, vline, write,
 )
 
 # ---- BHIMA_CORE
-PAIR_ORDER = ["ABBA", "BAAB"]  # row 1 (upper), row 2
+PAIR_ORDER = ["ABBA", "BAAB"]  # row 1 (upper), row 2; each letter one instance of PAIR_FINGERS
+PAIR_FINGERS = 4
 MIRROR_ORDER = "ABBA"  # each row's drain strips: A = d1 (XMN1..3), B = o1 (XMN4..6)
 MIRROR_ROWS = (2.0, 10.6, 19.2)
+CS_ROWS = (2.0, 14.0)  # gate bars face each other between the rows
 UP = 14.0  # the pair, tail and load rows sit above the mirror's three rows
 
 X_S, X_D1, X_INN = 1.0, 2.2, 3.4  # trunks left of the pair
 X_VREP, X_O1, X_INP, X_PB = 68.3, 69.5, 70.7, 71.9  # trunks between the stages
 X_VOUT = 129.5
+
+# Below the rings: CCB, the switch area, then CCA and CCC, all 35 um tall. The top runs a met4
+# riser down from pbias at X_PB, so no met4 crosses that column; the mode and gain lines end at
+# the bottom edge, where its risers land.
+BOTTOM = -37.6
+SWITCH_Y = -9.0  # XSCC, XSCA and XSRZ
+PARK_Y = -20.01  # park row, its strips level with CCB's met4 strip
+MRN_Y = -32.0
+Z_BUS, ZC_BUS, ZB_BUS, N1_BUS = -5.5, -6.5, -7.0, -7.0
+VREP_RUN = -3.5  # vrep's met3 from X_VREP to the park row
+ZC_RUN = -1.2  # zc's met4 over the gap above CCA, to CCC
+X_ZC = 76.4  # zc's met3 riser, right of RZB and 1.2 um off CCA's plate
+X_Z_DOWN = 79.5  # z's met4 down onto CCA
+X_ZC_DOWN = 105.5  # zc's met4 down onto CCC
+X_G4 = 58.0  # g4's line, off the park row's g4 bar
 
 
 def draw(layout):
@@ -25,14 +42,15 @@ def draw(layout):
     # The pair's strips carry met1 only at the bus taps, to keep met1 off the gate edges: every
     # fF on inn (fb) slows the loop's settling.
     pair_x = 6.5
+    last = 4 * PAIR_FINGERS + 2
     for order, y0 in zip(PAIR_ORDER, (25.5 + UP, 17.2 + UP)):
-        tags = ["d"] + ["t" if side == "A" else "b" for side in order for _ in range(6)] + ["d"]
-        row = mos_row(cell, pair_x, y0, 6, 2, tags, "p", lvt=True, pad_side="t", taps=[y0 + 1, y0 + 3, y0 + 5])
+        tags = ["d"] + ["t" if side == "A" else "b" for side in order for _ in range(PAIR_FINGERS)] + ["d"]
+        row = mos_row(cell, pair_x, y0, 6, 3, tags, "p", lvt=True, pad_side="t", taps=[y0 + 1, y0 + 3, y0 + 5])
         st = row["strips"]
-        source = [st[k] for k in range(1, 26, 2)] + [st[0], st[26]]
+        source = [st[k] for k in range(1, last, 2)] + [st[0], st[last]]
         drain = {"A": [], "B": []}
-        for k in range(2, 25, 2):
-            drain[order[(k - 2) // 6]].append(st[k])
+        for k in range(2, last - 1, 2):
+            drain[order[(k - 2) // PAIR_FINGERS]].append(st[k])
         bus(cell, source, y0 + 1, x1=X_S)
         bus(cell, drain["A"], y0 + 3, x1=X_D1)
         bus(cell, drain["B"], y0 + 5, x2=X_O1)
@@ -111,98 +129,113 @@ def draw(layout):
     for x in (67.78, 74.05):
         via1(cell, x, 15.45 + UP)
 
-    # CS STAGE, PTAP RING
-    tap_ring(cell, 73.8, 0.0, 105.87, 14.2, "p")
-    cs_y = 2.0
-    tags = ["d"] + ["t"] * 20 + ["d"]
-    cs = mos_row(cell, 75.5, cs_y, 10, 1, tags, "n", lvt=True, pad_side="b")
-    st = cs["strips"]
-    bus(cell, [st[k] for k in range(1, 22, 2)] + [st[0], st[22]], cs_y + 2, x1=74.05, x2=105.62)
-    for x in (74.05, 105.62):
-        via1(cell, x, cs_y + 2)
-    for yb in (cs_y + 5, cs_y + 8):
-        bus(cell, [st[k] for k in range(2, 21, 2)], yb, x2=X_VOUT)
-        drop(cell, X_VOUT, yb)
-    bar_out(cell, cs["gates"][1][0], 74.8, cs["bar"]["t"])
-    hline(cell, 74.8, X_O1, cs["bar"]["t"])
-    drop(cell, X_O1, cs["bar"]["t"])
+    # CS STAGE, PTAP RING: two rows of 20 fingers (XMCS1..10)
+    tap_ring(cell, 73.8, 0.0, 105.87, 26.2, "p")
+    for cs_y, side in zip(CS_ROWS, ("t", "b")):
+        tags = ["d"] + [side] * 20 + ["d"]
+        cs = mos_row(cell, 75.5, cs_y, 10, 1, tags, "n", lvt=True, pad_side="b" if side == "t" else "t")
+        st = cs["strips"]
+        bus(cell, [st[k] for k in range(1, 22, 2)] + [st[0], st[22]], cs_y + 2, x1=74.05, x2=105.62)
+        for x in (74.05, 105.62):
+            via1(cell, x, cs_y + 2)
+        for yb in (cs_y + 5, cs_y + 8):
+            bus(cell, [st[k] for k in range(2, 21, 2)], yb, x2=X_VOUT)
+            drop(cell, X_VOUT, yb)
+        bar_out(cell, cs["gates"][1][0], 74.8, cs["bar"][side])
+        hline(cell, 74.8, X_O1, cs["bar"][side])
+        drop(cell, X_O1, cs["bar"][side])
 
     # vss: the two ptap rings joined
     hline(cell, 61.05, 74.05, 0.25)
     for x in (61.05, 74.05):
         via1(cell, x, 0.25)
 
+    # MILLER CAPACITORS: top plates zb (CCB), z (CCA) and zc (CCC), bottom plates on vout
+    ccb_strip, ccb_plate = mim(cell, 1.0, -37.3, 35.0, 35.0)
+    cca_strip, cca_plate = mim(cell, 78.3, -37.15, 24.85, 34.85)
+    ccc_strip, ccc_plate = mim(cell, 104.35, -37.15, 24.85, 34.85)
+    rect(cell, "met3", cca_plate.right, cca_plate.bottom, ccc_plate.left, cca_plate.top)
+    rect(cell, "met3", ccb_plate.right, -35.5, cca_plate.left, -33.5)  # CCB's plate to CCA's
+    vout = trunk(cell, X_VOUT, -2.5, 29.8 + UP + 3)
+
     # NULLING RESISTOR: RZA from o1 to n1, RZB from n1 to z
-    rza_bottom, rza_top = res_high_po(cell, 70.0, -2.0 - 8.9 - 2 * RES_HEAD, 8.9)
-    rzb_bottom, rzb_top = res_high_po(cell, 72.7, -2.0 - 20.2 - 2 * RES_HEAD, 20.2)
+    rza_bottom, rza_top = res_high_po(cell, 71.5, -2.0 - 8.9 - 2 * RES_HEAD, 8.9)
+    rzb_bottom, rzb_top = res_high_po(cell, 74.2, -2.0 - 20.2 - 2 * RES_HEAD, 20.2)
+    x_rza, x_rzb = rza_top.center().x, rzb_top.center().x
     trunk(cell, X_O1, -3.0, 25.5 + UP + 5)
     via_stack(cell, X_O1, -3.0, "met1", "met3", TRUNK, TRUNK)
-    hline(cell, X_O1, 70.6, -3.0, "met1")
-    vline(cell, 70.65, rza_bottom.center().y, -25.3, "met1")
-    hline(cell, 70.65, 73.4, -25.3, "met1")
+    hline(cell, X_O1, x_rza, -3.0, "met1")
+    vline(cell, x_rza, rza_bottom.center().y, rzb_bottom.center().y, "met1")
+    hline(cell, x_rza, x_rzb, rzb_bottom.center().y, "met1")
 
-    # SWITCHES, PARK PATH AND REPLICA
-    srz = mos_row(cell, 64.0, -8.0, 4, 0.15, "tt", "n")  # XSRZ: z n1 z, gate fm
-    scc = mos_row(cell, 66.5, -8.0, 4, 0.15, "tt", "n")  # XSCC: zb z zb, gate fm_b
-    spk = mos_row(cell, 50.0, -22.0, 0.42, 8, "tt", "n")  # XSPK2, XSPK1: vrep zp zb, gate fm
-    mrn = mos_row(cell, 52.0, -16.0, 5, 1, "t", "n", lvt=True)  # XMRN: vss vrep, gate vrep
+    # SWITCHES, PARK ROW AND REPLICA
+    scc = mos_row(cell, 40.0, SWITCH_Y, 4, 0.15, "bb", "n")  # XSCC: zb z zb, gate fm_b
+    sca = mos_row(cell, 62.0, SWITCH_Y, 4, 0.15, "bb", "n")  # XSCA: zc z zc, gate g4_b
+    srz = mos_row(cell, 66.0, SWITCH_Y, 4, 0.15, "bb", "n")  # XSRZ: z n1 z, gate fm
+    # XSPK1, XSPK2 (gate fm) and XSPK4, XSPK3 (gate g4) on one diffusion: zb zp vrep zq zc
+    park = mos_row(cell, 38.0, PARK_Y, 0.42, 8, "ttbb", "n")
+    mrn = mos_row(cell, 53.29, MRN_Y, 10, 1, "t", "n", lvt=True)  # XMRN: vss vrep, gate vrep
+    park_mid = PARK_Y + 0.21
+    x_zb, x_vrep, x_zc_strip = park["strips"][0], park["strips"][2], park["strips"][4]
 
     # z: switch strips, RZB's top end and CCA's top plate
-    bus(cell, [srz["strips"][0], srz["strips"][2], scc["strips"][1]], -5.0, x2=73.4)
-    vline(cell, 73.4, -5.0, -3.0)
-    via_stack(cell, 73.4, -3.0, "met1", "met4", TRUNK, TRUNK)
-    hline(cell, 73.4, 76.7, -3.0, "met4", TRUNK)
-    vline(cell, 76.7, -3.0, -44.0 + 41.7 / 2, "met4", TRUNK)
+    bus(cell, [scc["strips"][1], sca["strips"][1], srz["strips"][0], srz["strips"][2]], Z_BUS, x2=x_rzb)
+    vline(cell, x_rzb, Z_BUS, -3.0)
+    via_stack(cell, x_rzb, -3.0, "met1", "met4", TRUNK, TRUNK)
+    hline(cell, x_rzb, X_Z_DOWN, -3.0, "met4", TRUNK)
+    vline(cell, X_Z_DOWN, -3.0, cca_strip.center().y, "met4", TRUNK)
 
     # n1: XSRZ's middle strip down to RZA's bottom end
-    bus(cell, [srz["strips"][1]], -7.0)
-    vline(cell, srz["strips"][1], -7.0, -14.0)
-    hline(cell, srz["strips"][1], 70.7, -14.0)
-    via1(cell, 70.7, -14.0)
+    bus(cell, [srz["strips"][1]], N1_BUS, x2=x_rza)
+    vline(cell, x_rza, N1_BUS, rza_bottom.center().y)
+    via1(cell, x_rza, rza_bottom.center().y)
 
-    # zb: XSCC's outer strips, XSPK1, CCB's top plate on met4
-    x_zb = spk["strips"][2]
-    bus(cell, [scc["strips"][0], scc["strips"][2]], -7.0, x1=x_zb)
-    via_stack(cell, x_zb, -21.79, "met1", "met3", TRUNK, TRUNK)
-    drop(cell, x_zb, -7.0)
-    trunk(cell, x_zb, -21.79, -0.9)
-    via_stack(cell, x_zb, -0.9, "met3", "met4", TRUNK, TRUNK)
-    hline(cell, x_zb, 44.3, -0.9, "met4", TRUNK)
-    vline(cell, 44.3, -0.9, -37.3 + 35.0 / 2, "met4", TRUNK)
+    # zb: XSCC's outer strips down to the park row's end, across to CCB's strip on met4
+    bus(cell, [scc["strips"][0], scc["strips"][2]], ZB_BUS, x1=x_zb)
+    drop(cell, x_zb, ZB_BUS)
+    trunk(cell, x_zb, ZB_BUS, park_mid)
+    via_stack(cell, x_zb, park_mid, "met1", "met4", TRUNK, TRUNK)
+    hline(cell, ccb_strip.right - 1.0, x_zb, park_mid, "met4", TRUNK)
 
-    # vrep: replica strip, XMRN's drain and gate, XSPK2
+    # zc: XSCA's outer strips and the park row's other end, up right of RZB, over to CCC on met4
+    bus(cell, [sca["strips"][0], sca["strips"][2]], ZC_BUS, x2=64.0)
+    drop(cell, 64.0, ZC_BUS)
+    hline(cell, 64.0, X_ZC, ZC_BUS, "met3", TRUNK)
+    bus(cell, [x_zc_strip], park_mid, x2=X_ZC)
+    drop(cell, X_ZC, park_mid)
+    trunk(cell, X_ZC, park_mid, ZC_RUN)
+    via_stack(cell, X_ZC, ZC_RUN, "met3", "met4", TRUNK, TRUNK)
+    hline(cell, X_ZC, X_ZC_DOWN, ZC_RUN, "met4", TRUNK)
+    vline(cell, X_ZC_DOWN, ZC_RUN, ccc_strip.center().y, "met4", TRUNK)
+
+    # vrep: X_VREP over to the park row's middle strip and down to XMRN's drain and gate
     x_mrn = mrn["strips"][1]
-    rect(cell, "met1", x_mrn - 0.13, -11.0, x_mrn + 0.13, mrn["bar"]["t"])
+    rect(cell, "met1", x_mrn - 0.13, MRN_Y + 10, x_mrn + 0.13, mrn["bar"]["t"])
     rect(cell, "met1", mrn["gates"][0][1] - 0.3, mrn["bar"]["t"] - BAR / 2, x_mrn + 0.13, mrn["bar"]["t"] + BAR / 2)
-    bus(cell, [x_mrn], -15.5)
-    vline(cell, x_mrn, -15.5, -23.5)
-    bus(cell, [spk["strips"][0]], -21.79)
-    vline(cell, spk["strips"][0], -21.79, -23.5)
-    hline(cell, spk["strips"][0], X_VREP, -23.5)
-    drop(cell, X_VREP, -23.5)
-    trunk(cell, X_VREP, -23.5, tail_y + 2)
+    trunk(cell, X_VREP, VREP_RUN, tail_y + 2)
+    hline(cell, x_vrep, X_VREP, VREP_RUN, "met3", TRUNK)
+    trunk(cell, x_vrep, VREP_RUN, MRN_Y + 5)
+    via_stack(cell, x_vrep, park_mid, "met1", "met3", TRUNK, TRUNK)
+    via_stack(cell, x_mrn, MRN_Y + 5, "met1", "met3", TRUNK, TRUNK)
 
-    # vss: ptap strips round the switch area, up to the mirror's ring
-    tap_strip(cell, 49.0, -25.0, 49.5, 0.0)
-    tap_strip(cell, 49.5, -25.0, 67.0, -24.5)
-    hline(cell, 49.25, mrn["strips"][0], -15.5, "met1", 0.4)
+    # vss: ptap strips left of and under the switch area, up to the mirror's ring
+    tap_strip(cell, 37.0, -33.0, 37.5, 0.0)
+    tap_strip(cell, 37.5, -33.0, 71.0, -32.5)
+    x_mrn_source = mrn["strips"][0]
+    rect(cell, "met1", x_mrn_source - 0.13, -32.5, x_mrn_source + 0.13, MRN_Y)
 
-    # fm: XSRZ's and the park devices' gates; fm_b: XSCC's gate
-    via_stack(cell, srz["strips"][1], srz["bar"]["t"], "met1", "met2")
-    hline(cell, srz["strips"][1], 48.0, srz["bar"]["t"])
-    fm = vline(cell, 48.0, srz["bar"]["t"], spk["bar"]["t"])
-    hline(cell, 48.0, 50.6, spk["bar"]["t"])
-    via_stack(cell, 50.6, spk["bar"]["t"], "met1", "met2")
-    via_stack(cell, scc["strips"][1], scc["bar"]["t"], "met1", "met2")
-    fm_b = vline(cell, scc["strips"][1], scc["bar"]["t"], -1.5)
-
-    # MILLER CAPACITORS: top plates z (CCA) and zb (CCB), bottom plates on vout
-    mim(cell, 76.0, -44.0, 41.7, 41.7)
-    mim(cell, 10.0, -37.3, 35.0, 35.0)
-    rect(cell, "met3", 45.0, -37.0, 76.0, -27.0)
-    rect(cell, "met3", 117.5, -3.3, X_VOUT + TRUNK / 2, -2.3)
-    vout = trunk(cell, X_VOUT, -3.0, cs_y + 5)
-    trunk(cell, X_VOUT, cs_y + 5, 29.8 + UP + 3)
+    # MODE AND GAIN LINES: met2 from each gate bar to the bottom edge
+    # The top lands its via stacks to met4 at y = -37.0, below the vout band, so that its risers
+    # cross none of the core's wiring.
+    end = BOTTOM + TRACK / 2
+    lines = {}
+    for name, row in (("fm_b", scc), ("g4_b", sca), ("fm", srz)):
+        x = row["strips"][1]
+        via_stack(cell, x, row["bar"]["b"], "met1", "met2")
+        lines[name] = vline(cell, x, row["bar"]["b"], end)
+    bar_out(cell, park["gates"][1][1], srz["strips"][1], park["bar"]["t"])
+    via_stack(cell, X_G4, park["bar"]["b"], "met1", "met2")
+    lines["g4"] = vline(cell, X_G4, park["bar"]["b"], end)
 
     # PORTS
     port(cell, "met1", db.DBox(4.8, 15.2 + UP, 5.3, 39.8 + UP), "vdd")
@@ -211,8 +244,8 @@ def draw(layout):
     port(cell, "met3", db.DBox(X_INP - 0.3, 17.0 + UP, X_INP + 0.3, 24.8 + UP), "inp")
     port(cell, "met3", db.DBox(X_PB - 0.3, 23.0 + UP, X_PB + 0.3, 37.0 + UP), "pbias")
     port(cell, "met3", vout, "vout")
-    port(cell, "met2", fm, "fm")
-    port(cell, "met2", fm_b, "fm_b")
+    for name in ("fm", "fm_b", "g4", "g4_b"):
+        port(cell, "met2", lines[name], name)
     return cell
 
 
