@@ -1,5 +1,5 @@
 * bhima-buffer model bench: the Miller capacitors at the corner
-.param vdd=1.8 fast=1 wa=27.24 la=27.24 wc=27.24 lc=27.24 wb=35 lb=35
+.param vdd=1.8 fast=1 wa=21.28 la=34.85 wc=21.28 lc=34.85 wb=35 lb=35
 Va a 0 dc 0 ac 1
 XCCA a 0 sky130_fd_pr__cap_mim_m3_1 w={wa} l={la}
 Vc c 0 dc 0 ac 1
