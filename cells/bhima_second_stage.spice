@@ -13,19 +13,19 @@
 * COMMON-SOURCE STAGE
 * The systematic-offset ratio (W/L)cs/(W/L)mirror = 2 (W/L)load/(W/L)tail asks for W/L 120, but at
 * l=1 the lvt NMOS needs more Vgs than the mirror at its longer l: 6 instances left 1 mV of systematic
-* offset, 10 leave -0.1 to -0.3 mV over the corners in both modes. The fingers were then doubled so
-* that o1 sits lower than the mirror's gate line: at vin = 0.1 V the pair's o1 side is the one
-* that leaves saturation first.
-XMCS1 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74   $ 10 x W/L 40: 60 uA fast, o1 25-35 mV lower than at W/L 20
-XMCS2 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74   $ loop gain at vin = 0.1 V, gain 4, fs_hot: 47.9 dB fast (44.3 at W/L 20)
-XMCS3 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMCS4 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMCS5 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMCS6 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMCS7 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMCS8 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMCS9 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
-XMCS10 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
+* offset, 10 leave -0.1 to -0.3 mV over the corners in both modes. The fingers were then tripled so
+* that o1 sits as low as the mirror's gate line at its halved current density: at vin = 0.1 V the
+* pair's o1 side leaves saturation first.
+XMCS1 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32   $ 10 x W/L 60: 60 uA fast, o1 about 50 mV lower than at W/L 20
+XMCS2 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32   $ loop gain at vin = 0.1 V, gain 4, fs_hot, 1.7 V: 47.9 dB fast (45.8 at W/L 40)
+XMCS3 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XMCS4 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XMCS5 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XMCS6 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XMCS7 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XMCS8 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XMCS9 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XMCS10 vout o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
 
 * CURRENT-SOURCE LOAD
 XMP1 vout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48   $ 6 x 10 units = 30 Iu: 60 uA fast, 9 uA low power
@@ -61,6 +61,6 @@ XSPK4 zq g4 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 * REPLICA OF O1
 * vrep is within 10 mV of o1 at tt, ss_cold and ff_hot, so the charge step is under 25 fC.
 XMRP vrep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1 unit: 1 uA fast
-XMRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ the CS stage's current density, with the narrow finger's threshold
+XMRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=2 ad=2.175 as=4.35 pd=0.58 ps=16.16   $ the CS stage's current density, with the narrow finger's threshold
 
 .ends bhima_second_stage

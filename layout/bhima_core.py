@@ -8,7 +8,7 @@ from drawing import (
 # ---- BHIMA_CORE
 PAIR_ORDER = ["ABBA", "BAAB"]  # row 1 (upper), row 2; each letter one instance of PAIR_FINGERS
 PAIR_FINGERS = 4
-MIRROR_ORDER = "ABBA"  # each row's drain strips: A = d1 (XMN1..3), B = o1 (XMN4..6)
+MIRROR_ORDER = ["ABBAAB", "BAABBA", "ABBAAB"]  # each row's drain strips: A = d1 (XMN1..3), B = o1 (XMN4..6)
 MIRROR_ROWS = (2.0, 10.6, 19.2)
 CS_ROWS = (2.0, 14.0)  # gate bars face each other between the rows
 UP = 14.0  # the pair, tail and load rows sit above the mirror's three rows
@@ -29,7 +29,7 @@ VREP_RUN = -3.5  # vrep's met3 from X_VREP to the park row
 ZC_RUN = -1.2  # zc's met4 over the gap above CCA, to CCC
 X_ZC = 76.4  # zc's met3 riser, right of RZB and 1.2 um off CCA's plate
 X_Z_DOWN = 79.5  # z's met4 down onto CCA
-X_ZC_DOWN = 105.5  # zc's met4 down onto CCC
+X_ZC_DOWN = 109.0  # zc's met4 down onto CCC
 X_G4 = 58.0  # g4's line, off the park row's g4 bar
 
 
@@ -84,19 +84,19 @@ def draw(layout):
     drop(cell, X_PB, tail["bar"]["t"])
     trunk(cell, X_S, 18.2 + UP, tail_y + 3)
 
-    # MIRROR, PTAP RING: three rows of ABBA finger pairs, each side 12 fingers
+    # MIRROR, PTAP RING: three rows of finger pairs, each side 18 fingers
     tap_ring(cell, 11.55, 0.0, 61.3, 14.2 + UP, "p")
-    for mir_y in MIRROR_ROWS:
-        tags = ["d"] + ["t"] * 8 + ["d"]
-        mirror = mos_row(cell, 13.25, mir_y, 7, 4.2, tags, "n", lvt=True, pad_side="t",
+    for mir_y, order in zip(MIRROR_ROWS, MIRROR_ORDER):
+        tags = ["d"] + ["t"] * 12 + ["d"]
+        mirror = mos_row(cell, 13.25, mir_y, 7, 3, tags, "n", lvt=True, pad_side="t",
                          taps=[mir_y + 1.2, mir_y + 3.5, mir_y + 5.8])
         st = mirror["strips"]
-        bus(cell, [st[k] for k in range(1, 10, 2)] + [st[0], st[10]], mir_y + 1.2, x1=11.8, x2=61.05)
+        bus(cell, [st[k] for k in range(1, 14, 2)] + [st[0], st[14]], mir_y + 1.2, x1=11.8, x2=61.05)
         for x in (11.8, 61.05):
             via1(cell, x, mir_y + 1.2)
         drain = {"A": [], "B": []}
-        for k in range(2, 9, 2):
-            drain[MIRROR_ORDER[(k - 2) // 2]].append(st[k])
+        for k in range(2, 13, 2):
+            drain[order[(k - 2) // 2]].append(st[k])
         bus(cell, drain["A"], mir_y + 3.5, x1=X_D1)
         bus(cell, drain["B"], mir_y + 5.8, x2=X_O1)
         drop(cell, X_D1, mir_y + 3.5)
@@ -129,17 +129,17 @@ def draw(layout):
     for x in (67.78, 74.05):
         via1(cell, x, 15.45 + UP)
 
-    # CS STAGE, PTAP RING: two rows of 20 fingers (XMCS1..10)
-    tap_ring(cell, 73.8, 0.0, 105.87, 26.2, "p")
+    # CS STAGE, PTAP RING: two rows of 30 fingers (XMCS1..10)
+    tap_ring(cell, 73.8, 0.0, 118.77, 26.2, "p")
     for cs_y, side in zip(CS_ROWS, ("t", "b")):
-        tags = ["d"] + [side] * 20 + ["d"]
+        tags = ["d"] + [side] * 30 + ["d"]
         cs = mos_row(cell, 75.5, cs_y, 10, 1, tags, "n", lvt=True, pad_side="b" if side == "t" else "t")
         st = cs["strips"]
-        bus(cell, [st[k] for k in range(1, 22, 2)] + [st[0], st[22]], cs_y + 2, x1=74.05, x2=105.62)
-        for x in (74.05, 105.62):
+        bus(cell, [st[k] for k in range(1, 32, 2)] + [st[0], st[32]], cs_y + 2, x1=74.05, x2=118.52)
+        for x in (74.05, 118.52):
             via1(cell, x, cs_y + 2)
         for yb in (cs_y + 5, cs_y + 8):
-            bus(cell, [st[k] for k in range(2, 21, 2)], yb, x2=X_VOUT)
+            bus(cell, [st[k] for k in range(2, 31, 2)], yb, x2=X_VOUT)
             drop(cell, X_VOUT, yb)
         bar_out(cell, cs["gates"][1][0], 74.8, cs["bar"][side])
         hline(cell, 74.8, X_O1, cs["bar"][side])
@@ -152,8 +152,8 @@ def draw(layout):
 
     # MILLER CAPACITORS: top plates zb (CCB), z (CCA) and zc (CCC), bottom plates on vout
     ccb_strip, ccb_plate = mim(cell, 1.0, -37.3, 35.0, 35.0)
-    cca_strip, cca_plate = mim(cell, 78.3, -37.15, 24.85, 34.85)
-    ccc_strip, ccc_plate = mim(cell, 104.35, -37.15, 24.85, 34.85)
+    cca_strip, cca_plate = mim(cell, 78.3, -37.15, 21.28, 34.85)
+    ccc_strip, ccc_plate = mim(cell, 107.92, -37.15, 21.28, 34.85)
     rect(cell, "met3", cca_plate.right, cca_plate.bottom, ccc_plate.left, cca_plate.top)
     rect(cell, "met3", ccb_plate.right, -35.5, cca_plate.left, -33.5)  # CCB's plate to CCA's
     vout = trunk(cell, X_VOUT, -2.5, 29.8 + UP + 3)
@@ -174,7 +174,7 @@ def draw(layout):
     srz = mos_row(cell, 66.0, SWITCH_Y, 4, 0.15, "bb", "n")  # XSRZ: z n1 z, gate fm
     # XSPK1, XSPK2 (gate fm) and XSPK4, XSPK3 (gate g4) on one diffusion: zb zp vrep zq zc
     park = mos_row(cell, 38.0, PARK_Y, 0.42, 8, "ttbb", "n")
-    mrn = mos_row(cell, 53.29, MRN_Y, 10, 1, "t", "n", lvt=True)  # XMRN: vss vrep, gate vrep
+    mrn = mos_row(cell, 53.29, MRN_Y, 7.5, 1, "tt", "n", lvt=True)  # XMRN: vss vrep vss, gate vrep
     park_mid = PARK_Y + 0.21
     x_zb, x_vrep, x_zc_strip = park["strips"][0], park["strips"][2], park["strips"][4]
 
@@ -210,7 +210,7 @@ def draw(layout):
 
     # vrep: X_VREP over to the park row's middle strip and down to XMRN's drain and gate
     x_mrn = mrn["strips"][1]
-    rect(cell, "met1", x_mrn - 0.13, MRN_Y + 10, x_mrn + 0.13, mrn["bar"]["t"])
+    rect(cell, "met1", x_mrn - 0.13, MRN_Y + 7.5, x_mrn + 0.13, mrn["bar"]["t"])
     rect(cell, "met1", mrn["gates"][0][1] - 0.3, mrn["bar"]["t"] - BAR / 2, x_mrn + 0.13, mrn["bar"]["t"] + BAR / 2)
     trunk(cell, X_VREP, VREP_RUN, tail_y + 2)
     hline(cell, x_vrep, X_VREP, VREP_RUN, "met3", TRUNK)
@@ -221,8 +221,8 @@ def draw(layout):
     # vss: ptap strips left of and under the switch area, up to the mirror's ring
     tap_strip(cell, 37.0, -33.0, 37.5, 0.0)
     tap_strip(cell, 37.5, -33.0, 71.0, -32.5)
-    x_mrn_source = mrn["strips"][0]
-    rect(cell, "met1", x_mrn_source - 0.13, -32.5, x_mrn_source + 0.13, MRN_Y)
+    for x_mrn_source in (mrn["strips"][0], mrn["strips"][2]):
+        rect(cell, "met1", x_mrn_source - 0.13, -32.5, x_mrn_source + 0.13, MRN_Y)
 
     # MODE AND GAIN LINES: met2 from each gate bar to the bottom edge
     # The top lands its via stacks to met4 at y = -37.0, below the vout band, so that its risers
