@@ -49,7 +49,7 @@ is named.
 | Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.80 mV at tt, 2.08 mV at worst (fs_hot); 16 samples kept and 3 repeated at every corner | | extracted leaves, controller RTL in d_cosim |
 | Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 27.1-34.0 mV, 0.97-1.24 us | to low power: 25.1-41.9 mV, 2.16-4.99 us | extracted leaves |
 | Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: the receiver settles in low power, 17.0 uA, >= 75.1 deg | open: low power, 14.4 uA, >= 81.0 deg | extracted leaves |
-| Area | 25,000 um2 for the macro | macro 24,951 um2; core 12,688, divider 4,960 | bias 3,608, mode receiver 1,072 | layout |
+| Area | 25,000 um2 for the macro | macro 24,951 um2; core 12,688, divider 4,960 | bias 3,608, mode receiver 616 | layout |
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |
 | Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
 | Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |

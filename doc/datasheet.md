@@ -102,7 +102,7 @@ low-power current of 15 uA, met with 14.4 uA.
 | Area, op-amp core | 12688 um2 | | bounding box, 129.1 x 98.3 um | layout |
 | Area, divider with Cf | 4960 um2 | | bounding box, 36.2 x 137.1 um | layout |
 | Area, bias | 3608 um2 | | bounding box, 85.9 x 42.0 um | layout |
-| Area, mode receiver | 1072 um2 | | bounding box, 38.96 x 27.51 um | layout |
+| Area, mode receiver | 616 um2 | | bounding box, 34.43 x 17.91 um | layout |
 
 The PSRR and noise figures come from `signoff sim signoff/bhima.toml BENCH --corner tt` with the
 benches psrr and noise, run on 2026-12-25 with all four leaves extracted. The noise figures are
@@ -160,20 +160,27 @@ the buffer.
 
 | Row | Limit | Worst over the five corners | Range | Source |
 |---|---|---|---|---|
-| fm at vdd and fm_b at 0, fast mode | 5 mV | 0.12 mV (ff_hot) | 0.02-0.12 mV | extracted |
-| fm at 0 and fm_b at vdd, low power | 5 mV | 0.22 mV (ff_hot) | 0.05-0.22 mV | extracted |
-| Break-before-make gap at vdd/2, change to fast | 1 ns | 4.29 ns (ff_hot) | 4.29-7.07 ns | extracted |
-| Break-before-make gap at vdd/2, change to low power | 1 ns | 4.06 ns (ff_hot) | 4.06-6.78 ns | extracted |
+| fm at vdd and fm_b at 0, fast mode | 5 mV | 0.15 mV (ff_hot) | 0.02-0.15 mV | extracted |
+| fm at 0 and fm_b at vdd, low power | 5 mV | 0.28 mV (ff_hot) | 0.07-0.28 mV | extracted |
+| Break-before-make gap at vdd/2, change to fast | 1 ns | 3.30 ns (ff_hot) | 3.30-5.70 ns | extracted |
+| Break-before-make gap at vdd/2, change to low power | 1 ns | 2.98 ns (ff_hot) | 2.98-5.33 ns | extracted |
+
+The receiver is drawn in 34.43 x 17.91 um, so two of them stack in the 42 um strip beside the
+bias. The pull-down stack fills the lower half; above it are the two long-L delay NMOS, a ptap
+strip, the N band, a channel of four met2 tracks and the P band. Each column's gate is one poly
+stem from its PMOS to its NMOS, and the cell uses no metal above met2, so met4 can pass over it.
+Its wiring is 84 fF against 128 fF in the first drawing, which shortens the dead time set by the
+long-L pull-downs (2.98 ns at worst, 4.06 ns before).
 
 The ports are placed for the macro, in the cell's own coordinates (origin at its lower left):
 
 | Port | Layer | Place |
 |---|---|---|
-| vdd | met1 | rail along the top, x 0.68-38.28, y 25.33-27.33; no met2 or met3 over x 2.18-4.18 |
-| vss | met1 | rail along the bottom, x 0.68-38.28, y 0.13-2.13; no met2 or met3 over x 2.18-4.18 |
-| fast | met2 | 0.3 um wire from the left edge, y 17.78-18.08 |
-| fm | met2 | 0.3 um wire to the top edge, x 22.23-22.53 |
-| fm_b | met2 | 0.3 um wire to the top edge, x 32.97-33.27 |
+| vdd | met1 | rail along the top, x 0.18-34.25, y 16.73-17.73; no met2 over x 0.5-1.5 |
+| vss | met1 | rail along the bottom, x 0.18-34.25, y 0.13-1.13; no met2 over x 0.5-1.5 |
+| fast | met2 | 0.3 um wire on the left edge, x 0-0.3, y 7.65-12.48 |
+| fm | met2 | 0.3 um wire to the top edge, x 19.12-19.42 |
+| fm_b | met2 | 0.3 um wire to the top edge, x 28.12-28.42 |
 
 In the whole buffer (all leaves extracted) the supply current at tt is 86.6 uA in fast mode and
 14.4 uA in low power. With the pin held at vdd/2 the receiver comes up in one defined mode and

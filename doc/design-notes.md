@@ -229,6 +229,12 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     piece that joined them. Fix: everything above the stack moved up 0.2 um, the Schmitt rows are
     0.7 um apart, and the joining piece now covers both risers' ends. DRC (Magic and KLayout) and
     LVS then passed.
+50. **Redrawn at 34.4 x 17.9 um: implant and li1 spacing.** The first DRC run of the smaller
+    drawing flagged nsdm.1 and psdm.1 between neighbouring columns and between the two long-L
+    NMOS, whose diffusions 0.4 um apart left their implants 0.15 um apart, and li.3 between the
+    track-0 gate pads and the strips of the w=1 NMOS (0.115 um). Fix: one nsdm or psdm shape over
+    each band and over the long-L row, and the tracks moved up to 12.2 um at a 0.58 um pitch.
+    DRC (Magic and KLayout) then passed, and LVS matched from the first run.
 
 ## Benches
 
