@@ -152,8 +152,9 @@ def res_high_po(cell, x, y, length, width=1.41):
     return pads[0], pads[1]
 
 
-def mim(cell, x, y, w, l):
-    """One cap_mim_m3_1, capm from (x, y); a met4 strip across the top plate's middle through via3.
+def mim(cell, x, y, w, l, strip=None):
+    """One cap_mim_m3_1, capm from (x, y); a met4 strip across the top plate through via3, at
+    height strip (its centre line) or across the middle.
 
     Returns the met4 strip and the bottom plate's met3 box.
     """
@@ -161,7 +162,7 @@ def mim(cell, x, y, w, l):
     bottom = rect(cell, "met3", x - 0.3, y - 0.3, x + w + 0.3, y + l + 0.3)
     # Only a strip of met4: Magic counts met4 over capm as met4-to-met3 capacitance, which the
     # top plate screens, so met4 over a whole plate adds ~84 aF/um2 that is not there.
-    middle = y + l / 2
+    middle = y + l / 2 if strip is None else strip
     plate = rect(cell, "met4", x + 0.195, middle - 0.9, x + w - 0.195, middle + 0.9)
     cuts(cell, "via3", db.DBox(x, middle - 0.9, x + w, middle + 0.9), 0.2, 0.2, 0.3)
     return plate, bottom
