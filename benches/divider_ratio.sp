@@ -1,6 +1,5 @@
 * bhima_divider alone: DC ratio over the output range
 .param gain4=0
-.csparam ratio_nom={gain4 ? 0.25 : 0.5}
 Vout vout 0 dc 0.8
 
 * TAP SELECT
@@ -16,8 +15,10 @@ let x = v(vout)
 let y = v(inn)
 
 * OPEN OR SHORTED DIVIDER
+* Only a tap stuck near either end gives no figure. A wrong tap is a working divider, whose ratio
+* the rows must see.
 let giveup = 0
-if abs(y[1] - ratio_nom*x[1]) > 0.05*ratio_nom*x[1]
+if y[1] < 0.05*x[1] or y[1] > 0.95*x[1]
   let giveup = 1
 end
 

@@ -162,6 +162,25 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     ratio over 30 samples is 0.49929..0.50060 at its four corners (0.49940..0.50075 before), and
     the gain over 30 samples at tt 1.9965..2.0017 fast and 1.9952..2.0003 low power.
 
+50. **Divider drawn for the gain of 4.** The six tap switches share one diffusion above the
+    ring's top side, which is their substrate tap, in the order vss, fbb, fb, fa, ne, inn, fb.
+    CFB (13.27 um) and CFA (10.57 um) hang from the cell's top on one vout plate, with 5 um
+    between them, so each can grow by 2 um. Their met4 strips sit 1.2 um above each capm's
+    bottom edge, so fa leaves CFA below the top's vout finger. The box stays 36.2 x 137.1 um.
+    Extracted, inn carries 1.1 fF of wiring (0.27 fF of it to vss) and fb 8.7 fF (3.6 fF to vss).
+    The ratio over 30 samples is 0.49938..0.50061 at the gain-2 tap and 0.24937..0.25057 at the
+    gain-4 tap, at each of the four corners. Three faults came up on the way:
+    - The lone gate at each end of the row (XSB4 on g4, XSW2 on g4_b) was narrower than its
+      bar's contact (li.1, licon.1). Fix: a 0.37 um pad on the bar, as in the mode receiver.
+    - The met2 risers off the strips ended 0.055 um past their vias (m2.5). Fix: each runs
+      0.16 um past its via.
+    - With both capacitors at their largest sizes, 1 um apart, the kit's KLayout deck took them
+      as two bottom plates closer than 1.2 um (capm.2b). Fix: met3 fills the whole gap down to the
+      lower plate's edge. DRC and LVS pass at the four corners of +-2 um on each side.
+
+    The ratio bench gave no figure for any tap more than 5% off its nominal, so a wrong tap read
+    as a dead divider. It now gives up only when inn sits within 5% of either end.
+
 ## Bias (bhima_bias)
 
 7. **Constant-gm current moved too much over corners.** A plain constant-gm core (both core
