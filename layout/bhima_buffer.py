@@ -8,15 +8,17 @@ from drawing import hline, new_layout, port, port_shape, power_tap, rect, vline,
 from drawing import via_stack as via_stack_off_grid
 
 # ---- FLOOR PLAN (um)
-# The divider stands at the left, beside the core's inverting input; the bias and the mode
-# receiver sit under the core, below a channel that carries pbias, fm and fm_b on met3.
+# The divider stands at the left, beside the core's inverting input; the bias and the two
+# receivers (gain below, mode above) sit under the core, below a channel that carries pbias and
+# the mode and gain lines on met3. The gain lines run on to the divider's tap switches.
 EDGE = 4.4  # left margin: the met4 supply spines
-BOTTOM = 0.5  # below the bias and the mode receiver
+BOTTOM = 0.5  # below the bias and the gain receiver
 GAP = 1.0  # between the divider and the core
-LOWER_GAP = 2.0  # between the bias and the mode receiver
+LOWER_GAP = 2.0  # between the bias and the receivers
+GAIN_SHIFT = 3.0  # the gain receiver sits right of the mode receiver, so their outputs' risers differ in x
 TRACK = 0.6  # met3 channel tracks and met4 risers
 PITCH = 1.4  # channel track pitch
-CHANNEL = ["pbias", "fm_b", "fm"]  # tracks from the bottom up
+CHANNEL = ["pbias", "fm_b", "fm", "g4_b", "g4"]  # tracks from the bottom up
 STRAP = 1.6  # met5 supply straps
 SPINE = {"vss": 1.0, "vdd": 3.0}  # x of the met4 spines
 
@@ -30,13 +32,13 @@ CORE_VOUT = (129.5, 46.4)  # met3 trunk
 CORE_VOUT_STRAP = 51.5  # met4 across the core, clear of the tail's gate bar and the vdd tap
 DIVIDER_VOUT_FINGER = 3.0  # Cf's bottom plate to the vout riser, clear of the capm
 DIVIDER_VOUT_DROP = 4.9  # below the plate's top edge: under the core's vout strap, above fb's met4
-CORE_FM = (48.0, -12.0)  # met2 gate line
-CORE_FM_B = (67.085, -2.2)  # met2 gate line, taken left to a clear spot at x = 62
-CORE_FM_B_RISER = 62.0
+# met2 gate lines at the core's bottom edge
+CORE_LINES = {"fm": (66.585, -37.0), "fm_b": (40.585, -37.0), "g4": (58.0, -37.0), "g4_b": (62.585, -37.0)}
 # Supply taps, leaf-local: points on each leaf's met1 rails with no met2 to met4 above them.
 TAPS = {
     "core": {"vdd": [(30.0, 53.55)], "vss": [(30.0, 0.25)]},  # n-well ring top, ptap ring bottom
-    "mode": {"vdd": [(3.18, 26.33)], "vss": [(3.18, 1.13)]},  # its rails, at the left clear spots
+    "mode": {"vdd": [(1.0, 17.225)], "vss": [(1.0, 0.625)]},  # its rails, at the left clear spots
+    "gain": {"vdd": [(1.0, 17.225)], "vss": [(1.0, 0.625)]},
     "divider": {"vss": [(3.0, 0.25)]},  # ring bottom
     "bias": {"vdd": [(3.5, 40.815)], "vss": [(3.5, 1.125)]},
 }
@@ -67,7 +69,14 @@ def draw(layout):
     mode = bhima_mode.draw(layout)
 
     # PLACEMENT
-    lower = max(bias.dbbox().height(), mode.dbbox().height())
+    # The mode receiver's vdd rail is level with the bias's vdd and the gain receiver's vss with the
+    # bias's vss, so that each pair shares one met5 strap: separate straps there would stand closer
+    # than met5's spacing, and their via4 cuts would merge.
+    mode_y = BOTTOM + TAPS["bias"]["vdd"][0][1] - TAPS["mode"]["vdd"][0][1]
+    gain_y = BOTTOM + TAPS["bias"]["vss"][0][1] - TAPS["gain"]["vss"][0][1]
+    lower = max(bias.dbbox().height(), mode_y - BOTTOM + mode.dbbox().height())
+    if mode_y < gain_y + mode.dbbox().height() + 2.0:
+        raise ValueError("the two receivers overlap")
     channel = len(CHANNEL) * PITCH + 1.0
     core_bottom = BOTTOM + lower + channel
     height = max(core_bottom + core.dbbox().height(), BOTTOM + divider.dbbox().height())
@@ -77,7 +86,11 @@ def draw(layout):
     core_left = EDGE + divider.dbbox().width() + GAP
     at["core"] = place(top, core, core_left, core_bottom)
     at["bias"] = place(top, bias, core_left, BOTTOM)
-    at["mode"] = place(top, mode, core_left + bias.dbbox().width() + LOWER_GAP, BOTTOM)
+    receiver_x = core_left + bias.dbbox().width() + LOWER_GAP
+    at["mode"] = place(top, mode, receiver_x, mode_y)
+    at["gain"] = place(top, mode, receiver_x + GAIN_SHIFT, gain_y)
+    if receiver_x + GAIN_SHIFT + mode.dbbox().width() > core_left + core.dbbox().width():
+        raise ValueError("the gain receiver reaches past the core's right edge")
 
     def core_point(point):
         return db.DPoint(point[0], point[1]) + at["core"]
@@ -102,29 +115,45 @@ def draw(layout):
             via_stack(top, x, track_y[name], metal, "met3", TRACK, TRACK)
             reach[name].append(x)
 
-    # core above: met4 risers down from its inner ports, fm_b's gate line first taken left
-    fm_b = core_point(CORE_FM_B)
-    fm_b_riser = db.DPoint(CORE_FM_B_RISER + at["core"].x, fm_b.y)
-    hline(top, fm_b.x, fm_b_riser.x, fm_b.y, "met2", 0.5)
-    risers = {"fm": (core_point(CORE_FM), "met2"), "fm_b": (fm_b_riser, "met2"),
-              "pbias": (core_point(CORE_PBIAS), "met3")}
+    # gain receiver: met4 risers from its outputs over the mode receiver, which has no met3 or met4
+    for name, port_name in (("g4", "fm"), ("g4_b", "fm_b")):
+        metal, box = leaf_port(mode, port_name, "gain")
+        foot = db.DPoint(box.center().x, box.top + 0.3)
+        vline(top, foot.x, box.top - 0.3, foot.y, metal, 0.5)
+        via_stack(top, foot.x, foot.y, metal, "met4", TRACK, TRACK)
+        vline(top, foot.x, foot.y, track_y[name], "met4", TRACK)
+        via_stack(top, foot.x, track_y[name], "met3", "met4", TRACK, TRACK)
+        reach[name].append(foot.x)
+
+    # core above: met4 risers down from its gate lines and pbias
+    risers = {name: (core_point(point), "met2") for name, point in CORE_LINES.items()}
+    risers["pbias"] = (core_point(CORE_PBIAS), "met3")
     for name, (point, metal) in risers.items():
         via_stack(top, point.x, point.y, metal, "met4", TRACK, TRACK)
         vline(top, point.x, point.y, track_y[name], "met4", TRACK)
         via_stack(top, point.x, track_y[name], "met3", "met4", TRACK, TRACK)
         reach[name].append(point.x)
+
+    # divider at the left: the gain tracks end on its two met2 trunks
+    for name in ("g4", "g4_b"):
+        metal, box = leaf_port(divider, name, "divider")
+        if not box.bottom + TRACK <= track_y[name] <= box.top - TRACK:
+            raise ValueError(f"the divider's {name} trunk ({box.bottom:.2f}..{box.top:.2f}) misses its track ({track_y[name]:.2f})")
+        x = box.center().x
+        via_stack(top, x, track_y[name], metal, "met3", TRACK, TRACK)
+        reach[name].append(x)
     for name in CHANNEL:
         hline(top, min(reach[name]), max(reach[name]), track_y[name], "met3", TRACK)
 
-    # FEEDBACK: divider's fb straight across to the core's inverting-input trunk, met4
-    metal, box = leaf_port(divider, "fb", "divider")
-    fb = box.center()
+    # GATE LINE: the divider's inn straight across to the core's inverting-input trunk, met4
+    metal, box = leaf_port(divider, "inn", "divider")
+    gate = box.center()
     low, high = (core_point((CORE_INN_X, y)).y for y in CORE_INN_SPAN)
-    if not low + TRACK / 2 <= fb.y <= high - TRACK / 2:
-        raise ValueError(f"the divider's fb ({fb.y:.2f}) is not level with the core's inn trunk ({low:.2f}..{high:.2f})")
-    inn = db.DPoint(core_point((CORE_INN_X, 0.0)).x, fb.y)
-    via_stack(top, fb.x, fb.y, metal, "met4", TRACK, TRACK)
-    hline(top, fb.x, inn.x, fb.y, "met4", TRACK)
+    if not low + TRACK / 2 <= gate.y <= high - TRACK / 2:
+        raise ValueError(f"the divider's inn ({gate.y:.2f}) is not level with the core's inn trunk ({low:.2f}..{high:.2f})")
+    inn = db.DPoint(core_point((CORE_INN_X, 0.0)).x, gate.y)
+    via_stack(top, gate.x, gate.y, metal, "met4", TRACK, TRACK)
+    hline(top, gate.x, inn.x, gate.y, "met4", TRACK)
     via_stack(top, inn.x, inn.y, "met3", "met4", TRACK, TRACK)
 
     # OUTPUT: the core's vout trunk to Cf's bottom plate in the divider, met4 across the core. The
@@ -141,14 +170,21 @@ def draw(layout):
     via_stack(top, out.x, out.y, "met3", "met4", TRACK, TRACK)
     vout_pin = vline(top, out.x, out.y, strap_y, "met4", TRACK)
 
-    # INPUT AND MODE PIN: met4 down to the bottom edge
+    # INPUT, MODE AND GAIN PINS: met4 down to the bottom edge
     inp = core_point(CORE_INP)
     via_stack(top, inp.x, inp.y, "met3", "met4", TRACK, TRACK)
     vin_pin = vline(top, inp.x, inp.y, TRACK / 2, "met4", TRACK)
-    metal, box = leaf_port(mode, "fast", "mode")
-    fast_x = box.left + 0.3
-    via_stack(top, fast_x, box.center().y, metal, "met4", TRACK, TRACK)
-    fast_pin = vline(top, fast_x, box.center().y, TRACK / 2, "met4", TRACK)
+    # Each receiver's input is taken left on met3, clear of its tap stacks, then down on met4: the
+    # mode pin in the gap beside the bias, the gain pin between the two receivers' left edges.
+    pins = {}
+    for key, name, x in (("mode", "fast", receiver_x - LOWER_GAP / 2), ("gain", "gain4", receiver_x + GAIN_SHIFT / 2)):
+        metal, box = leaf_port(mode, "fast", key)
+        port_x = box.left + 0.3
+        y = box.center().y
+        via_stack(top, port_x, y, metal, "met3", TRACK, TRACK)
+        hline(top, x, port_x, y, "met3", TRACK)
+        via_stack(top, x, y, "met3", "met4", TRACK, TRACK)
+        pins[name] = vline(top, x, y, TRACK / 2, "met4", TRACK)
 
     # SUPPLIES: a met5 strap at each tap height, met4 spines at the left edge
     straps = {}
@@ -173,7 +209,8 @@ def draw(layout):
     port(top, "met4", spines["vss"], "vss")
     port(top, "met4", vin_pin, "vin")
     port(top, "met4", vout_pin, "vout")
-    port(top, "met4", fast_pin, "fast")
+    port(top, "met4", pins["fast"], "fast")
+    port(top, "met4", pins["gain4"], "gain4")
     return top
 
 

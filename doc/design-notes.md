@@ -162,7 +162,7 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     ratio over 30 samples is 0.49929..0.50060 at its four corners (0.49940..0.50075 before), and
     the gain over 30 samples at tt 1.9965..2.0017 fast and 1.9952..2.0003 low power.
 
-50. **Divider drawn for the gain of 4.** The six tap switches share one diffusion above the
+51. **Divider drawn for the gain of 4.** The six tap switches share one diffusion above the
     ring's top side, which is their substrate tap, in the order vss, fbb, fb, fa, ne, inn, fb.
     CFB (13.27 um) and CFA (10.57 um) hang from the cell's top on one vout plate, with 5 um
     between them, so each can grow by 2 um. Their met4 strips sit 1.2 um above each capm's
