@@ -24,6 +24,10 @@ XCORE vdd 0 vin inn vout pbias fm fm_b g4 g4_b bhima_core
 XDIV  vout inn 0 g4 g4_b bhima_divider
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
+* The KLU solver, because with the sparse solver the receivers' logic made Newton fail at every
+* point, and the gmin-stepping fallback once landed on a false solution.
+.options klu
+
 * 4kT/q AT THE RUN'S TEMPERATURE
 Bkt ut4 0 V = 4*1.380649e-23*(temper+273.15)/1.602176634e-19
 Rkt ut4 0 1meg
@@ -35,11 +39,11 @@ let x = v(vs)
 let y = v(vout)
 
 * WORKING CIRCUIT
-* No figure is printed unless vout at mid-range is within 10 mV of 0.8 V.
+* No figure is printed unless vout at mid-range is within 5 mV of input offset of the gain times vin.
 let mid = y[length(y)/2]
 let xmid = x[length(x)/2]
 let giveup = 0
-if abs(mid - gnom*xmid) > 0.010
+if abs(mid - gnom*xmid) > 0.005*gnom
   let giveup = 1
   echo "note: vout $&mid V at vin $&xmid V: the amplifier does not follow"
 end

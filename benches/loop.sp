@@ -25,6 +25,10 @@ XCORE vdd 0 vin inn vx pbias fm fm_b g4 g4_b bhima_core
 XDIV  vout inn 0 g4 g4_b bhima_divider
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
+* The KLU solver, because with the sparse solver the receivers' logic made Newton fail at every
+* point, and the gmin-stepping fallback once landed on a false solution.
+.options klu
+
 * TIAN PROBE
 Vprobe vx vout dc 0 ac 1
 Iprobe 0 vx dc 0 ac 0

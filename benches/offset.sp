@@ -11,6 +11,9 @@ Vin vs 0 dc {vin}
 Rs vs vin 10k
 XBUF vdd 0 vin vout fast gain4 bhima_buffer
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
+* The KLU solver, because with the sparse solver the receivers' logic made Newton fail at every
+* point, and the gmin-stepping fallback once landed on a false solution.
+.options klu
 .control
 set num_threads=1
 op
