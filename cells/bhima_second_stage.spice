@@ -1,6 +1,6 @@
 .subckt bhima_second_stage vdd vss o1 vout pbias fm fm_b g4 g4_b
 
-* The mode pin raises Cc 1.7x and Rz 3x while Iu moves 6.7x, so GBW (gm1/Cc) and slew rate
+* The mode pin raises Cc 1.8x and Rz 3x while Iu moves 6.7x, so GBW (gm1/Cc) and slew rate
 * (Itail/Cc) follow the current and Rz follows 1/gm2. At gain 4 the feedback factor halves, and
 * CCC leaves the loop so that the crossover beta gm1/Cc holds in fast mode. Each switch follows
 * one pin, so the four states need no logic.

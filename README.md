@@ -1,26 +1,33 @@
 # bhima-buffer
 
-A two-speed, gain-of-2 ADC driver for a wearable vital-signs chip, on SKY130 at 1.8 V (1.7-1.9 V,
--20 to 85 C). It takes a sensor channel of 0.2-0.6 V from a 10 kOhm source and drives the 2 pF
-sampling capacitor of a SAR converter with 0.4-1.2 V. Inside: a two-stage Miller op-amp
-(pfet_01v8_lvt input pair over an NMOS mirror, NMOS common-source second stage) closed by a
-res_high_po divider. One mode pin, `fast`, scales the bias current (about 6.7x) and the Miller
-compensation (Cc 3.5 pF / 6.0 pF, with the nulling resistor) together, so bandwidth and slew rate
-follow the current: fast mode for 1 us acquisitions, low-power mode for 8 us ones.
+A two-speed ADC driver with a gain of 2 or 4 for a wearable vital-signs chip, on SKY130 at 1.8 V
+(1.7-1.9 V, -20 to 85 C). It takes a sensor channel of 0.2-0.6 V (0.1-0.3 V at gain 4) from a
+10 kOhm source and drives the 2 pF sampling capacitor of a SAR converter with 0.4-1.2 V. Inside: a
+two-stage Miller op-amp (pfet_01v8_lvt input pair over an NMOS mirror, NMOS common-source second
+stage) closed by a res_high_po divider. One mode pin, `fast`, scales the bias current (about 6.7x)
+and the Miller compensation (Cc 3.0 pF / 5.5 pF, with the nulling resistor) together, so bandwidth
+and slew rate follow the current: fast mode for 1 us acquisitions, low-power mode for 8 us ones.
+A second pin, `gain4`, moves the pair's inverting gate from the divider's middle to its tap at 1/4
+and takes half of the fast-mode Miller capacitance out of the loop.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices (cells/), simulated in
 ngspice. The op-amp core, the divider, the mode receiver and the bias are each drawn by one
-klayout.db script (layout/), and a placement script joins them into one macro, bhima_buffer
-(170.5 x 146.4 um), which is extracted whole with Magic and has a LEF abstract. The mode
-controller is synthesisable SystemVerilog (rtl/).
+klayout.db script (layout/), and a placement script joins them, with a second mode receiver for
+the gain pin, into one macro, bhima_buffer (170.5 x 142.5 um), which is extracted whole with Magic
+and has a LEF abstract. The mode controller is synthesisable SystemVerilog (rtl/); it does not
+drive gain4 yet.
 
 ```
-   fast ──► bhima_mode (Schmitt, pull-down, break-before-make) ── fm, fm_b ──┬─────────────┐
-                                                                            ▼             ▼
+   fast  ──► bhima_mode (Schmitt, pull-down, break-before-make) ── fm, fm_b ──┬─────────────┐
+   gain4 ──► bhima_mode (second instance) ── g4, g4_b ──────────────┬─────────│──────┐      │
+                                                                    │         ▼      ▼      ▼
    vdd ──► bhima_bias (constant-gm beta multiplier + start-up, mode-switched mirror) ── pbias ──► bhima_core ── vout ──► SAR: switch + 2 pF
                                                  vin ──► inp ──────────────────►  (2 stages,    │
-                                                                     fb ──► inn    Cc, Rz)      │
-                                      vout ── R1 200k ── fb ── R2 200k ── vss   (bhima_divider, Cf across R1)
+                                                                    │ inn ──► inn  Cc, Rz)      │
+                                                                    ▼                           │
+   bhima_divider:  vout ── 4 units ── fb ── 2 units ── ne ── 2 units ── vss      (units 50k) ◄──┘
+                   inn ── fb (gain 2, g4_b) or ne (gain 4, g4), break before make
+                   CFA + CFB across the upper 4 units at gain 2; CFA across the upper 6 at gain 4
 ```
 
 ## Results
@@ -71,10 +78,12 @@ specification's ranges allow is reported in "bhima-buffer: corner-closing run".
 | vss | met4 | left | ground |
 | vin | met4 | bottom | sensor channel, 0.2 to 0.6 V |
 | fast | met4 | bottom | mode pin: high for fast mode, low or open for low power |
-| vout | met4 | right | 2 vin into the SAR's 2 pF |
+| gain4 | met4 | bottom | gain pin: high for gain 4 (vin 0.1 to 0.3 V), low or open for gain 2; changed only between acquisitions |
+| vout | met4 | right | 2 vin or 4 vin into the SAR's 2 pF |
 
-The divider stands at the left, next to the core's inverting input; the bias and the mode
-receiver sit under the core, below a channel of met3 tracks for pbias, fm and fm_b. vdd and vss
+The divider stands at the left, next to the core's inverting input; the bias and the two
+receivers (gain below, mode above) sit under the core, below a channel of met3 tracks for pbias,
+fm, fm_b, g4 and g4_b, the last two running on to the divider's tap switches. vdd and vss
 reach every leaf's rails through met5 straps from two met4 spines at the left edge. `make layout`
 writes build/gds/bhima_buffer.gds and build/lef/bhima_buffer.lef (Magic, every other shape as an
 obstruction); neither is committed.

@@ -1,13 +1,15 @@
 # bhima-buffer datasheet
 
-bhima-buffer is a non-inverting ADC driver with a gain of 2 for SKY130 at 1.8 V. It takes a sensor
-channel of 0.2 to 0.6 V from a 10 kOhm source and drives the 2 pF sampling capacitor of a SAR
-converter with 0.4 to 1.2 V. A two-stage Miller op-amp (pfet_01v8_lvt pair over an NMOS mirror,
-NMOS common-source second stage) is closed by a divider of eight equal res_high_po units with a
-lead capacitor. One mode pin scales the bias current by 6.7 and the Miller compensation by 1.7
-together, so bandwidth and slew rate follow the current. Fast mode serves 1 us acquisitions and
-low-power mode 8 us ones. A small controller (bhima_ctrl) drives the mode pin and tells the SAR
-when the output may be sampled.
+bhima-buffer is a non-inverting ADC driver with a gain of 2 or 4 for SKY130 at 1.8 V. It takes a
+sensor channel of 0.2 to 0.6 V (0.1 to 0.3 V at gain 4) from a 10 kOhm source and drives the 2 pF
+sampling capacitor of a SAR converter with 0.4 to 1.2 V. A two-stage Miller op-amp (pfet_01v8_lvt
+pair over an NMOS mirror, NMOS common-source second stage) is closed by a divider of eight equal
+res_high_po units with lead capacitors. One mode pin scales the bias current by 6.7 and the Miller
+compensation by 1.8 together, so bandwidth and slew rate follow the current. Fast mode serves 1 us
+acquisitions and low-power mode 8 us ones. A gain pin moves the pair's inverting gate from the
+divider's middle to its tap at 1/4, moves one lead capacitor with it, and takes half of the
+fast-mode Miller capacitance out of the loop. A small controller (bhima_ctrl) drives the mode pin
+and tells the SAR when the output may be sampled; it does not drive the gain pin yet.
 
 ## Sources of the figures
 
@@ -41,9 +43,10 @@ notes "bhima-buffer: corner-closing run".
 |---|---|---|---|
 | vdd | supply | met4, left edge | 1.7 to 1.9 V |
 | vss | supply | met4, left edge | ground |
-| vin | input | met4, bottom edge | sensor channel, 0.2 to 0.6 V, from up to 10 kOhm |
-| vout | output | met4, right edge | 2 vin into the SAR's 2 pF |
+| vin | input | met4, bottom edge | sensor channel, 0.2 to 0.6 V (0.1 to 0.3 V at gain 4), from up to 10 kOhm |
+| vout | output | met4, right edge | 2 vin (4 vin at gain 4) into the SAR's 2 pF |
 | fast | input | met4, bottom edge | mode: high for fast mode, low or open for low power |
+| gain4 | input | met4, bottom edge | gain: high for 4, low or open for 2; changed only between acquisitions |
 
 The controller's pins (clk, rst_n, fast_req, fast, ready) are in the controller section.
 

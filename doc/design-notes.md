@@ -430,3 +430,61 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     at ss_hot (doc/model.md has every corner). The rest is open. Removing the 2.3 fF in both the
     fit and the settle deck gave 0.455 us against 0.488 us at ss_cold (7%), so an o1 term in fb's
     balance, and o1 in the model, is the next step. It was not started.
+
+## Gain of 4
+
+52. **The bottom of the 0.1-0.3 V range: three attempts.** At vin = 0.1 V the pair's Vsd is 0.1 V
+    less than at 0.2 V, and fs_hot (fast PMOS, slow NMOS, 85 C, 1.7 V) binds. The loop gain at
+    vin = 0.1 V follows Vsd - Vdsat of the pair, about vin + |Vtp| - Vgs of the mirror, so the
+    pair's shape alone moves the 4kT/q margin more than the loop gain. Run folder decks on the
+    schematic with the extracted receiver of the earlier drawing, at 1.7 V:
+
+    | Attempt | Headroom at 0.1 V, LP / fast | Loop gain at 0.1 V, LP / fast | GBW at tt |
+    |---|---|---|---|
+    | as landed (pair l=2, mirror W/L 20, CS W/L 20) | 21 / 29 mV (at 1.8 V) | 40.2 / 39.4 dB (at 1.8 V) | 7.1 MHz |
+    | 1: pair l=3 at the same gate area, CS W/L 40 | 46.4 / 65.6 mV | 47.3 / 45.9 dB | about 5.8 MHz |
+    | 2: pair l=4 (W/L 18), CS W/L 40 or 60 | 72-78 / 108-112 mV | 48.7-51.0 / 46.5-49.5 dB | about 4.7 MHz |
+    | 3 (kept): pair l=3, mirror W/L 42 at l=3, CS W/L 60 | 71.3 / 96.9 mV | 48.3 / 47.9 dB | 6.75 MHz (model bench, extracted, Cc 3.0 pF) |
+
+    - The first runs of attempt 1 looked sufficient because the run folder's decks set their own
+      vdd after the corner's, so the 1.7 V corners ran at 1.8 V. Appending the corner's vdd last
+      gave the figures above, and `signoff sim` agreed (46.4 mV in low power at fs_hot).
+    - Attempt 2 with its 6 um fingers has three fingers an instance, and an odd finger count puts
+      a drain strip at each boundary of the pair's shared row, shorting d1 to o1. With 4.5 um
+      fingers the loop gain was 46.5 dB, and the pair lost a third of its gm, so the 5 MHz GBW
+      needed Cc below 2.8 pF.
+    - Two mirror shapes were dropped: l=2.1 (W/L 80) lowered Vgs by 50 mV but its gds cost 1.6-2.4 dB
+      of loop gain, and a CS at l=0.5 gained no Vgs at all, because the lvt threshold rises at
+      short length.
+    - Attempt 3 lowers both branch nodes: the mirror at half the current density (the same row
+      length at l=3) takes d1 down 25 mV, and the CS at three times the fingers takes o1 down
+      about 50 mV, so o1 sits level with d1 again. Cc went from 3.5 to 3.0 pF, because gm1 fell
+      about 20%.
+
+53. **A lead from vout to ne slowed the gain-4 step.** The first plan added Cn of about C_fb/3
+    from vout to ne. On the schematic with 0.15 pF added on inn for the wiring, the gain-4 fast
+    step at ss_hot took 0.95 us without Cn and 1.10 us with 0.1 pF, and at gain 2 Cn took the
+    step from 0.65 to 1.06 us. Cause: Cf stays on fb at gain 4, where it makes a pole-zero pair
+    at about 1.4 and 2.7 MHz in the feedback factor that a lead at ne cannot cancel, and at gain 2
+    Cn is a second lead. Fix: Cf is split. At gain 2 both halves sit on fb; at gain 4 CFA moves
+    to ne (300 kOhm CFA = 100 kOhm C_fb) and CFB's plate goes to vss. The same run gave 0.55 us.
+    On the extracted leaves the size of CFA was swept with CFA + CFB held at 0.59 pF:
+
+    | CFA side (um) | 9.5 | 10.57 | 11.5 | 12.5 |
+    |---|---|---|---|---|
+    | worst gain-4 settling, fast (us) | 0.716 | 0.623 | 0.698 | 0.876 |
+    | worst gain-4 settling, low power (us) | 4.71 | 4.83 | 4.95 | 5.08 |
+
+    10.57 um stays. The beta fit reads C_fb/CFA as 3.6-4.1 in fast mode and 2.5-3.3 in low power
+    (3 is flat), which is why neither direction helps both modes.
+
+54. **False points in the DC sweep.** With the second receiver, ngspice's sparse solver failed its
+    Newton step at nearly every point of the gain sweep whenever a receiver's input was high, and
+    fell back to gmin stepping. Once in 30 samples (tt, low power, gain 2) the fallback landed on
+    a false solution (vout 1.67 V at one point), which read as a slope of 1.886 and an INL of
+    1.15 V. The same devices in the earlier drawing's extraction converged, and removing any one
+    of the receiver's logic devices made it converge, so the trouble is the matrix, not a weak
+    node. Fix: the gain, loop and offset benches use the KLU solver, with which no point failed.
+    A second cause of missing figures was the gain bench's working-circuit check, 10 mV at
+    mid-range at either gain, which a 2.7 mV offset sample exceeds at gain 4: it is now 5 mV of
+    input offset.
