@@ -122,8 +122,8 @@ longest run at about 6 minutes a corner, and the corners run side by side.
 - cells/: one block a file: bhima_mode, bhima_bias, bhima_input_stage, bhima_second_stage,
   bhima_core (the two stages), bhima_divider, and the analog top bhima_buffer.
 - benches/: plain ngspice decks, one per figure family (gain, settle, loop, supply, offset,
-  startup, acquire, and core_follower, divider_ratio, bias_current and mode_levels for the drawn
-  blocks alone);
+  startup, acquire, gain_change, and core_follower, divider_ratio, bias_current and mode_levels
+  for the drawn blocks alone), each taking the gain pin as the parameter gain4;
   benches/meas/ holds their measurements, included in the decks.
 - layout/: one klayout.db script a drawn block (bhima_core.py, bhima_divider.py, bhima_bias.py,
   bhima_mode.py) and the macro's placement (bhima_buffer.py), drawing from the kit's layers with

@@ -151,3 +151,66 @@ controller's waits (design notes, item 49), with a 7.4 us wait after a change to
 | err_mv, worst kept sample (mV) | 0.71 | 1.10 | 0.55 | 0.76 | 0.95 | 0.75 | 0.69 |
 | recovery after a change to fast (us) | 0.99 | 0.92 | 1.07 | 0.84 | 0.72 | 0.92 | 1.31 |
 | recovery after a change to low power (us) | 2.23 | 4.05 | 3.81 | 4.37 | 3.54 | 2.14 | 2.95 |
+
+## Run of 2026-12-25 with the gain of 4
+
+`make crossings` once more on the drawn macro's leaves, all four extracted, after the gain of 4
+was built: the second receiver, the tap switches and split Cf in the divider, CCC switched with
+the gain, and the pair, mirror and CS resized for the bottom of the 0.1-0.3 V range (design notes,
+items 51 to 54). It took 31 minutes with other runs beside it. Every row that the sign-off
+configuration judges was met at every crossing, at both gains. The supply rows are printed for
+information (they are judged at tt alone), and the low-power stretch of 15 uA is exceeded at the
+four hot crossings, as before. The gain-4 mismatch rows, judged at tt in the sign-off, were run here
+as well. With a pin at vdd/2 the receiver settles in one defined state: the mode pin gives low power
+at sf_cold and ss_hot_rclow in the supply bench.
+
+| Row | ff_hot_1v7 | fs_cold | sf_hot | sf_cold | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| gain_fast (V/V) | 1.9991 | 1.999 | 1.9991 | 1.999 | 1.9991 | 1.9991 | 1.9991 |
+| gain_lp (V/V) | 1.9982 | 1.998 | 1.998 | 1.9977 | 1.9978 | 1.9981 | 1.9982 |
+| headroom_fast (mV) | 277.5 | 275.9 | 464.4 | 568.6 | 473.9 | 375 | 301.6 |
+| headroom_lp (mV) | 252.4 | 257.7 | 446.1 | 554.3 | 458.4 | 353.9 | 280 |
+| gain_fast_mismatch (V/V) | 1.9959 | 1.9957 | 1.9959 | 1.9958 | 1.9958 | 1.9959 | 1.9959 |
+| gain_lp_mismatch (V/V) | 1.995 | 1.9948 | 1.9949 | 1.9946 | 1.9947 | 1.995 | 1.9951 |
+| gain4_fast (V/V) | 3.9966 | 3.9952 | 3.996 | 3.9958 | 3.9959 | 3.9962 | 3.9964 |
+| gain4_lp (V/V) | 3.9925 | 3.9912 | 3.9917 | 3.9906 | 3.991 | 3.9922 | 3.9926 |
+| gain4_fast_mismatch (V/V) | 3.9877 | 3.9861 | 3.9872 | 3.9869 | 3.9869 | 3.9872 | 3.9874 |
+| gain4_lp_mismatch (V/V) | 3.9838 | 3.9826 | 3.9832 | 3.9821 | 3.9825 | 3.9836 | 3.984 |
+| headroom4_fast (mV) | 192.9 | 190.8 | 380.6 | 484.9 | 389.8 | 291 | 216.3 |
+| headroom4_lp (mV) | 168 | 173 | 362.5 | 471 | 374.7 | 270.1 | 194.9 |
+| gain4_pin_open (V/V) | 1.9982 | 1.998 | 1.998 | 1.9977 | 1.9978 | 1.9981 | 1.9982 |
+| pm_fast (deg) | 69.18 | 73.05 | 72.64 | 73.08 | 69.37 | 68.7 | 76.49 |
+| pm_lp (deg) | 77.91 | 80.35 | 79.61 | 80.08 | 78.02 | 77.42 | 82.58 |
+| pm_fast_range_ends (deg) | 68.24 | 71.62 | 71.71 | 72.12 | 67.84 | 67.31 | 75.9 |
+| pm_lp_range_ends (deg) | 76.51 | 78.39 | 78.05 | 77.88 | 75.8 | 75.83 | 81.31 |
+| loop_gain_fast_range_ends (dB) | 63.5 | 63.49 | 64.84 | 64.45 | 64.72 | 64.89 | 64.03 |
+| loop_gain_lp_range_ends (dB) | 59.11 | 58.36 | 58.44 | 56.87 | 57.45 | 59.09 | 59.68 |
+| pm_pin_mid (deg) | 69.18 | 73.05 | 72.64 | 80.08 | 78.02 | 68.7 | 76.49 |
+| pm_pin_open (deg) | 77.91 | 80.35 | 79.61 | 80.08 | 78.02 | 77.42 | 82.58 |
+| pm4_fast (deg) | 62.26 | 67.46 | 66.62 | 67.86 | 63.11 | 61.72 | 71.29 |
+| pm4_lp (deg) | 80.14 | 81.22 | 81.09 | 80.8 | 79.62 | 79.84 | 82.98 |
+| loop_gain4_fast_range_ends (dB) | 55.27 | 55.66 | 58.58 | 58.37 | 58.53 | 58.15 | 56.59 |
+| loop_gain4_lp_range_ends (dB) | 52.29 | 52.05 | 52.35 | 50.83 | 51.4 | 52.93 | 52.97 |
+| pm_gain4_pin_mid (deg) | 62.49 | 67.75 | 66.89 | 73.62 | 63.43 | 61.99 | 71.52 |
+| settle_fast (us) | 0.449 | 0.533 | 0.552 | 0.56 | 0.442 | 0.443 | 0.504 |
+| settle_lp (us) | 1.608 | 2.568 | 2.378 | 2.938 | 2.003 | 1.638 | 2.868 |
+| settle4_fast (us) | 0.5 | 0.513 | 0.572 | 0.383 | 0.441 | 0.493 | 0.467 |
+| settle4_lp (us) | 2.3 | 3.359 | 3.27 | 3.889 | 2.694 | 2.36 | 3.825 |
+| startup (us) | 81.14 | 83.96 | 80.93 | 85.67 | 85.98 | 80.24 | 83 |
+| startup_ramp_1us (us) | 3.213 | 3.466 | 3.571 | 3.661 | 3.211 | 3.451 | 3.826 |
+| startup_ramp_1ms (us) | 852 | 880.2 | 856.3 | 891 | 891.5 | 844.9 | 876.3 |
+| idd_fast (uA) | 115 | 76.14 | 93.87 | 70.18 | 83.96 | 111.7 | 91.98 |
+| idd_lp (uA) | 19.36 | 12.66 | 15.44 | 11.48 | 13.76 | 18.39 | 15.8 |
+| idd_lp_stretch (uA) | 19.36 (stretch missed) | 12.66 | 15.44 (stretch missed) | 11.48 | 13.76 | 18.39 (stretch missed) | 15.8 (stretch missed) |
+| idd_pin_mid (uA) | 115.5 | 76.19 | 94.05 | 13.96 | 83.96 | 19.93 | 93.45 |
+| idd_pin_open (uA) | 19.36 | 12.66 | 15.44 | 11.48 | 13.76 | 18.39 | 15.8 |
+| idd4_fast (uA) | 115.2 | 76.37 | 94.14 | 70.48 | 84.27 | 112 | 92.16 |
+| idd4_lp (uA) | 19.41 | 12.72 | 15.51 | 11.55 | 13.83 | 18.46 | 15.82 |
+| idd_gain4_pin_mid (uA) | 114.8 | 75.57 | 93.38 | 69.52 | 83.24 | 114.8 | 92.85 |
+
+The gain-mismatch rows give the low end of mean - 3 sigma over 30 samples. The gain-4 rows are the
+hardest here: the low-power slope over mismatch comes to 3.9821 at sf_cold (limit 3.98), because
+the finite loop gain (50.8-53.0 dB) takes 0.2% off the nominal slope, and the fast-mode phase
+margin at gain 4 falls to 61.7 deg at ss_hot_rclow. The pair's headroom at vin = 0.1 V is 168 mV
+or more, against 50 mV. The acquire bench, which `make crossings` does not run, was not run at the
+crossings this time.
