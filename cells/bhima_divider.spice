@@ -42,7 +42,7 @@ XSW4 inn g4 ne vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * across the upper six units (300 kOhm CFA = 100 kOhm C_fb), and CFB's plate goes to vss, where it
 * only loads vout.
 XCFA fa vout sky130_fd_pr__cap_mim_m3_1 w=10.57 l=10.57   $ 0.23 pF, about C_fb/3
-XCFB fbb vout sky130_fd_pr__cap_mim_m3_1 w=13.27 l=13.27   $ 0.36 pF: with CFA, the gain-2 Cf of 0.59 pF
+XCFB fbb vout sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2   $ 0.31 pF: with CFA 0.54 pF at gain 2, where the model and the transistors agree best
 XSF2 fa g4_b fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSF4 fa g4 ne vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSB2 fbb g4_b fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

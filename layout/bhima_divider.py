@@ -21,7 +21,7 @@ ORDER = ["dummy", "XR1A", "XR1B", "XR5A", "XR5B", "XR6A", "XR6B", "XR2A", "XR2B"
 # Lead capacitors, w = l (um). CFB stands at the left edge and CFA at the right, both hung from the
 # cell's top. The 5 um between them let each side grow by 2 um with the two still 1 um apart.
 CFA_SIZE = 10.57
-CFB_SIZE = 13.27
+CFB_SIZE = 12.2
 CF_LEFT = 1.5  # CFB's capm left edge, over XR1A's vout riser
 CF_RIGHT = 30.34  # CFA's capm right edge: the top's vout finger leaves the plate 0.3 um further on
 CF_TOP = 136.63  # capm top edge
