@@ -488,3 +488,14 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     A second cause of missing figures was the gain bench's working-circuit check, 10 mV at
     mid-range at either gain, which a 2.7 mV offset sample exceeds at gain 4: it is now 5 mV of
     input offset.
+
+55. **The model bench out of step after the core change.** With the resized core and Cf as fitted
+    before (0.59 pF), the full run gave settle_err_pct 23.7% at ss_hot and 18.8% at ss_cold,
+    against the 15% row: the model settled in 0.632 us and the transistors in 0.511 us at ss_hot.
+    The model's step overshot by 2.3 mV and decayed slowly, while the transistors overshot by
+    1.0 mV and then dipped 0.14 mV below, which the model has no path for. The model's settling
+    moved with its fitted Cx (0.198 pF, 0.122 pF before, because the pair at l=3 has more gate
+    capacitance to its tail) and with C_fb, so Cf itself was swept on the extracted leaves:
+    with CFB at 15.2 um the transistors took 1.01 us at ss_hot, and at 12.2 um (Cf 0.54 pF)
+    they took 0.664 us and the model 0.7065 us (6.4%). Fix: CFB is 12.2 um. settle_err_pct is
+    4.3-6.4% over the five corners, and the gain-4 rows, where CFB sits on vss, do not change.
