@@ -258,8 +258,9 @@ Review of the layout, model and controller plan
 Review of the second landing and of the plan beyond the specification
 ---------------------------------------------------------------------
 
-R-14 and R-15 belong to the gain of 4 and the chopped input stage, which are not built yet (both
-stand in signoff/pending).
+R-14 belongs to the gain of 4, shown by ``signoff run signoff/bhima.toml`` of 2026-12-25 with
+all four leaves extracted and by the gain-4 settle rows on the whole macro. R-15 belongs to the
+chopped input stage, which is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -304,9 +305,15 @@ stand in signoff/pending).
    * - R-14
      - Gain 4 with the gain-2 compensation misses its settling rows.
      - high
-     - Planned: Cc switched with the gain and a lead at the tap.
-     - The gain-4 settle rows, not written yet.
-     - open (gain 4)
+     - CCA is split into CCA and CCC (1.5 pF each); CCC leaves the loop at gain 4 with its plate
+       parked, so fast mode has 1.5 pF at gain 4 and 3.0 pF at gain 2. A lead from vout to ne
+       slowed the step, because Cf left on fb made its own pole-zero pair, so Cf is split
+       instead: CFA (0.23 pF) moves to ne at gain 4 and CFB's plate to vss (design notes, item
+       53). Rz is unchanged, because the sweep showed no sensitivity to it.
+     - settle4 rows at every corner: 0.623 us fast (fs_hot) and 4.83 us low power (ss_cold) on
+       the extracted leaves, and the same rows on the whole macro; phase margin at vin 0.1 to
+       0.3 V 62.7 deg or more; the crossings (doc/crossings.md).
+     - shown
    * - R-15
      - A chopper on the pair's drains alone leaves the mirror's offset.
      - high
