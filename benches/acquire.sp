@@ -75,6 +75,10 @@ Rphr phr_s phr 200
 XRN csamp phr vref 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vref vref 0 0.8
 
+* KLU, as in the DC benches. With the sparse solver, the tt run inside a full sign-off counted 18
+* acquisitions instead of 19 (the SAR's sequence itself differed), while the same deck run alone
+* gave 19; with KLU all five corners gave 19 side by side.
+.options klu
 .tran 10n 430u 0 10n
 .control
 set num_threads=1

@@ -41,27 +41,32 @@ is named.
 
 | Row | Limit | Fast mode | Low-power mode | Source |
 |---|---|---|---|---|
-| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99..2.01 | 1.9968 (fs_hot) | 1.9971 (fs_hot) | extracted leaves |
-| Same, mean +- 3 sigma of 30 mismatch samples, tt (project row) | 1.99..2.01 | 1.9967..2.0016 | 1.9955..2.0002 | extracted leaves |
-| Settling 0.6 -> 1.0 V to 0.1% into 2 pF | <= 1 us / <= 8 us | 0.480 us (fs_hot) | 3.995 us (ss_cold) | extracted leaves |
-| Same, on the whole macro extracted as one (bhima_buffer.toml) | <= 1 us / <= 8 us | 0.475 us (fs_hot) | 3.990 us (ss_cold) | extracted macro |
-| Phase margin of the gain-2 loop | >= 55 deg | 75.1 deg (ff_hot) | 81.0 deg (ff_hot) | extracted leaves |
-| Phase margin at vin = 0.2 and 0.6 V (project row) | >= 55 deg | 74.6 deg (ff_hot, 0.6 V) | 79.7 deg (ff_hot, 0.6 V) | extracted leaves |
-| Loop gain at vin = 0.2 and 0.6 V (project row) | >= 46 dB | 55.3 dB (fs_hot, 0.2 V) | 54.1 dB (fs_hot, 0.2 V) | extracted leaves |
-| Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row) | >= 50 mV | 71.2 mV (fs_hot) | 67.2 mV (fs_hot) | extracted leaves |
-| Supply current, typical | <= 140 uA / <= 25 uA | 86.6 uA | 14.4 uA (stretch 15 met) | extracted leaves |
-| Input offset sigma, 30 fixed-seed samples, tt and the three extreme corners | <= 1.5 mV | 1.003-1.020 mV | 1.022-1.049 mV (stretch 1.0 missed) | extracted leaves |
+| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99..2.01 | 1.9990 (ss_cold) | 1.9978 (ss_cold) | extracted leaves |
+| Same, mean +- 3 sigma of 30 mismatch samples, tt (project row) | 1.99..2.01 | 1.9967..2.0014 | 1.9957..2.0004 | extracted leaves |
+| Settling 0.6 -> 1.0 V to 0.1% into 2 pF | <= 1 us / <= 8 us | 0.669 us (ss_cold) | 3.678 us (ss_cold) | extracted leaves |
+| Same, on the whole macro extracted as one (bhima_buffer.toml) | <= 1 us / <= 8 us | 0.666 us (ss_cold) | 3.672 us (ss_cold) | extracted macro |
+| Phase margin of the gain-2 loop | >= 55 deg | 68.5 deg (ff_hot) | 77.6 deg (ff_hot) | extracted leaves |
+| Phase margin at vin = 0.2 and 0.6 V (project row) | >= 55 deg | 67.8 deg (ff_hot, 0.6 V) | 76.4 deg (ff_hot, 0.6 V) | extracted leaves |
+| Loop gain at vin = 0.2 and 0.6 V (project row) | >= 46 dB | 60.5 dB (fs_hot, 0.2 V) | 57.2 dB (ss_cold, 0.6 V) | extracted leaves |
+| Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row) | >= 50 mV | 179.5 mV (fs_hot) | 154.3 mV (fs_hot) | extracted leaves |
+| Supply current, typical | <= 140 uA / <= 25 uA | 86.5 uA | 14.4 uA (stretch 15 met) | extracted leaves |
+| Input offset sigma, 30 fixed-seed samples, tt and the three extreme corners | <= 1.5 mV | 1.049-1.096 mV | 1.016-1.043 mV (stretch 1.0 missed) | extracted leaves |
+| Gain 4 (project rows): slope over 0.1-0.3 V; 3 sigma at tt | 3.98..4.02 | 3.9958 (ss_cold); 3.9891..4.0025 | 3.9908 (ss_cold); 3.9851..3.9982 | extracted leaves |
+| Gain 4: settling, leaves / whole macro | <= 1 us / <= 8 us | 0.623 us (fs_hot) / 0.662 us (ss_hot) | 4.84 us (ss_cold) / 4.84 us | extracted |
+| Gain 4: phase margin at 0.1-0.3 V; loop gain at 0.1 and 0.3 V | >= 55 deg; >= 46 dB | 62.8 deg (ff_hot); 47.7 dB (fs_hot) | 80.4 deg; 48.3 dB (fs_hot) | extracted leaves |
+| Gain 4: pair headroom at vin = 0.1 V | >= 50 mV | 95.9 mV (fs_hot) | 70.1 mV (fs_hot) | extracted leaves |
+| Gain 4: supply at tt; gain4 open and at vdd/2 | <= 140 / <= 25 uA; as at gain 2 | 86.8 uA; open 1.9991, vdd/2 86.1 uA and 63.0 deg | 14.4 uA; open 1.9978 | extracted leaves |
 | Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 80.3-85.7 us | 80.1-85.0 us | extracted leaves |
 | Bias start-up from 1 us and 1 ms ramps (project rows) | <= 101 us / <= 1100 us | 3.2-3.9 us and 845-894 us, both modes | | extracted leaves |
 | Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.80 mV at tt, 2.08 mV at worst (fs_hot); 16 samples kept and 3 repeated at every corner | | extracted leaves, controller RTL in d_cosim |
 | Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 27.1-34.0 mV, 0.97-1.24 us | to low power: 25.1-41.9 mV, 2.16-4.99 us | extracted leaves |
 | Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: the receiver settles in low power, 17.0 uA, >= 75.1 deg | open: low power, 14.4 uA, >= 81.0 deg | extracted leaves |
-| Area | 25,000 um2 for the macro | macro 24,951 um2; core 12,688, divider 4,960 | bias 3,608, mode receiver 616 | layout |
+| Area | 25,000 um2 for the macro | macro 24,286 um2; core 11,823, divider 4,960 | bias 3,608, mode receiver 616 (two) | layout |
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |
 | Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
 | Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |
 | Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.620 ns (slow), hold 0.123 ns (fast) | | stock flow |
-| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 1.4% (ff_hot) to 9.3% (ss_hot); the 5% goal is missed at ss_hot | | model fitted on the extracted leaves |
+| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 4.3% (ss_cold) to 6.4% (ss_hot); the 5% goal is missed at four corners | | model fitted on the extracted leaves |
 
 Each drawn leaf has its own configuration (signoff/bhima_core.toml, bhima_divider.toml,
 bhima_bias.toml, bhima_mode.toml), which runs DRC (Magic and KLayout), LVS (netgen) and

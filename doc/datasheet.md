@@ -57,15 +57,15 @@ the limit, as a share of the limit (for the gain, of the 0.5% that the limit all
 
 | Row | Limit | Fast mode | Low-power mode | Worst margin | Source |
 |---|---|---|---|---|---|
-| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99 to 2.01 | 1.9968 (fs_hot) | 1.9971 (fs_hot) | 68% (error 0.16% of 0.5%) | extracted |
-| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.480 us (fs_hot) | 3.995 us (ss_cold) | 52% / 50% | extracted |
-| The same, whole macro | 1 us / 8 us | 0.475 us (fs_hot) | 3.990 us (ss_cold) | 52% / 50% | extracted macro |
-| Phase margin of the gain-2 loop | 55 deg | 75.1 deg (ff_hot) | 81.0 deg (ff_hot) | 37% | extracted |
-| Supply current at tt | 140 uA / 25 uA | 86.6 uA | 14.4 uA | 38% / 43% | extracted |
-| Input offset sigma, 30 fixed-seed samples | 1.5 mV | 1.020 mV (ss_cold) | 1.049 mV (ss_cold) | 30% | extracted |
+| Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99 to 2.01 | 1.9990 (ss_cold) | 1.9978 (ss_cold) | 78% (error 0.11% of 0.5%) | extracted |
+| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.669 us (ss_cold) | 3.678 us (ss_cold) | 33% / 54% | extracted |
+| The same, whole macro | 1 us / 8 us | 0.666 us (ss_cold) | 3.672 us (ss_cold) | 33% / 54% | extracted macro |
+| Phase margin of the gain-2 loop | 55 deg | 68.5 deg (ff_hot) | 77.6 deg (ff_hot) | 24% | extracted |
+| Supply current at tt | 140 uA / 25 uA | 86.5 uA | 14.4 uA | 38% / 43% | extracted |
+| Input offset sigma, 30 fixed-seed samples | 1.5 mV | 1.096 mV (ff_hot) | 1.043 mV (ss_cold) | 27% | extracted |
 | Bias start-up from a 100 us ramp to 1.7 V | 200 us | 85.7 us (ss_cold) | 85.0 us (ss_cold) | 57% | extracted |
 | Whole circuit into the SAR under bhima_ctrl, worst kept sample | 4 mV at tt, 10 mV | 0.80 mV at tt, 2.08 mV (fs_hot) | | 79% | extracted, controller RTL |
-| Model against transistors, fast settling | 15% | 1.4% (ff_hot) to 9.3% (ss_hot) | | 38% | model and extracted |
+| Model against transistors, fast settling | 15% | 4.3% (ss_cold) to 6.4% (ss_hot) | | 57% | model and extracted |
 
 The offset rows run at tt,
 ss_cold, ss_hot and ff_hot; their mean is -0.23 to -0.41 mV (the
@@ -101,11 +101,11 @@ low-power current of 15 uA, met with 14.4 uA.
 | Bias core current I0 | 0.277-0.478 uA (0.362 at tt) | same | five corners, 1.7 V | extracted |
 | Start-up from a 1 us supply ramp | 3.2-3.9 us | 3.2-3.9 us | five corners, 1.7 V | extracted |
 | Start-up from a 1 ms supply ramp | 0.85-0.89 ms | 0.85-0.88 ms | five corners, 1.7 V, from the start of the ramp | extracted |
-| Area, whole macro | 24951 um2 | | bounding box, 170.5 x 146.4 um | layout |
-| Area, op-amp core | 12688 um2 | | bounding box, 129.1 x 98.3 um | layout |
-| Area, divider with Cf | 4960 um2 | | bounding box, 36.2 x 137.1 um | layout |
+| Area, whole macro | 24286 um2 | | bounding box, 170.5 x 142.5 um | layout |
+| Area, op-amp core | 11823 um2 | | bounding box, 129.1 x 91.6 um | layout |
+| Area, divider with its switches and lead capacitors | 4960 um2 | | bounding box, 36.2 x 137.1 um | layout |
 | Area, bias | 3608 um2 | | bounding box, 85.9 x 42.0 um | layout |
-| Area, mode receiver | 616 um2 | | bounding box, 34.43 x 17.91 um | layout |
+| Area, mode receiver (two in the macro) | 616 um2 | | bounding box, 34.43 x 17.91 um | layout |
 
 The PSRR and noise figures come from `signoff sim signoff/bhima.toml BENCH --corner tt` with the
 benches psrr and noise, run on 2026-12-25 with all four leaves extracted. The noise figures are
@@ -119,6 +119,55 @@ sampling capacitor's kT/C.
 
 With a 1 ms ramp the bias current follows the supply and settles once the supply passes about
 1.44 to 1.52 V, so the figure measures the ramp rather than the start-up circuit.
+
+## Gain of 4
+
+With gain4 high, the pair's inverting gate (the gate line inn) is switched from fb, the middle
+of the divider, to ne, two units above vss, so beta = 1/4 and the input range is 0.1 to 0.3 V.
+No DC current flows through the switches, so their 1.1 kOhm adds no gain error, only a pole near
+200 MHz with the gate line. In the same state CCC (1.5 pF) leaves the loop with its plate parked
+on the replica of o1, which holds beta gm1 / Cc in fast mode, and the lead capacitance moves
+with the tap: CFA (0.23 pF) from fb to ne, and CFB's plate from fb to vss. Each switch follows
+one pin, so the four states need no logic.
+
+| State | Feedback tap | Miller capacitance | Lead across the upper units |
+|---|---|---|---|
+| fast, gain 2 | fb | CCA + CCC = 3.0 pF | CFA + CFB = 0.54 pF, 4 units |
+| low power, gain 2 | fb | CCA + CCC + CCB = 5.5 pF | CFA + CFB, 4 units |
+| fast, gain 4 | ne | CCA = 1.5 pF | CFA = 0.23 pF, 6 units |
+| low power, gain 4 | ne | CCA + CCB = 4.0 pF | CFA, 6 units |
+
+The bottom of the gain-4 range sets the core's sizes: at vin = 0.1 V the pair keeps its
+saturation only because the mirror runs at half the earlier current density and the CS stage at
+a third (design notes, item 52). The rows below are the project's own, from `signoff run
+signoff/bhima.toml` in CI on a clean clone of 2026-12-25 with all four leaves extracted, worst
+over the five corners; the printed offset and gain-change figures come from the full run before
+it, with the earlier CFB (13.27 um), which neither depends on.
+
+| Row | Limit | Fast mode | Low-power mode | Source |
+|---|---|---|---|---|
+| Closed-loop gain, best-fit slope over 0.1-0.3 V | 3.98..4.02 | 3.9958 (ss_cold) | 3.9908 (ss_cold) | extracted |
+| Same, mean +- 3 sigma of 30 mismatch samples, tt | 3.98..4.02 | 3.9891..4.0025 | 3.9851..3.9982 | extracted |
+| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.623 us (fs_hot) | 4.84 us (ss_cold) | extracted |
+| The same, whole macro | 1 us / 8 us | 0.662 us (ss_hot) | 4.84 us (ss_cold) | extracted macro |
+| Phase margin at vin = 0.1, 0.2 and 0.3 V | 55 deg | 62.8 deg (ff_hot, 0.3 V) | 80.4 deg (ff_hot, 0.3 V) | extracted |
+| Loop gain at vin = 0.1 and 0.3 V | 46 dB | 47.7 dB (fs_hot, 0.1 V) | 48.3 dB (fs_hot, 0.1 V) | extracted |
+| Pair headroom at vin = 0.1 V, Vsd - 4kT/q | 50 mV | 95.9 mV (fs_hot) | 70.1 mV (fs_hot) | extracted |
+| Supply current at tt | 140 uA / 25 uA | 86.8 uA | 14.4 uA | extracted |
+| gain4 open: closed-loop gain | 1.99..2.01 | 1.9991 (ff_hot) | 1.9978 (ss_cold) | extracted |
+| gain4 at vdd/2: supply at tt, phase margin | 140 uA, 55 deg | 86.1 uA (gain 4 chosen), 63.0 deg or more | 82.8 deg or more | extracted |
+| Input offset sigma, 30 samples (printed) | | 1.041-1.088 mV | 1.013-1.038 mV | extracted |
+| Gain change at mid-range, largest excursion of vout (printed) | | 246-277 mV to gain 2, 286-309 mV to gain 4 | 54-76 mV to gain 2, 45-58 mV to gain 4 | extracted |
+| Gain change at mid-range, recovery to 0.4 mV (printed) | | 0.59-1.10 us to gain 2, 0.43-0.59 us to gain 4 | 1.46-2.97 us to gain 2, 1.96-3.79 us to gain 4 | extracted |
+
+The gain change is run with the pin and the input stepping together (0.4 V to 0.2 V and back),
+as a SAR's controller would change them between acquisitions, so that vout stays at 0.8 V. The
+fast-mode excursion of about 0.3 V comes from the two edges not acting at the same instant: the
+loop sees the 0.2 V input step before the receiver's dead time has passed. The low-power slope is
+0.2% under 4 because the finite loop gain (about 50 dB at gain 4) takes 1/T off it; over mismatch
+at tt it comes to 3.985, so an integrator that needs the full 0.5% in low power should calibrate
+the gain. The whole macro's gain-4 settle rows are in the macro section, and the crossings in the
+notes "bhima-buffer: corner-closing run".
 
 ## Bias
 
@@ -193,11 +242,15 @@ margin is 75.1 deg or more with the pin at vdd/2 and 81.0 deg or more with it op
 
 ## The macro
 
-bhima_buffer is drawn as one macro of 170.5 x 146.4 um (24951 um2 against a budget of
-25000 um2) by layout/bhima_buffer.py, which places the four drawn leaves and joins their ports with
-straight straps. The divider stands at the left, next to the core's inverting input, so fb runs
-only 5 um on met4. The bias and the mode receiver sit under the core, below a channel of three met3
-tracks for pbias, fm and fm_b, from which met4 risers reach the core's inner ports. vout crosses the
+bhima_buffer is drawn as one macro of 170.5 x 142.5 um (24286 um2 against a budget of
+25000 um2) by layout/bhima_buffer.py, which places the four drawn leaves and a second mode
+receiver for the gain pin and joins their ports with straight straps. The divider stands at the
+left, next to the core's inverting input, so the gate line inn runs only 5 um on met4. The bias and
+the two receivers (gain below, mode above) sit under the core, below a channel of five met3 tracks
+for pbias, fm, fm_b, g4 and g4_b, from which met4 risers reach the core's inner ports; the gain
+receiver's outputs rise on met4 over the mode receiver, and g4 and g4_b run on to two met2
+trunks at the divider's right edge. Each receiver's rail is level with the bias's, so that they
+share met5 straps. vout crosses the
 core on met4 to a met3 finger off Cf's bottom plate, clear of the capacitor. vdd and vss reach
 every leaf's rails through met5 straps from two met4 spines at the left edge. `make layout` writes
 build/gds/bhima_buffer.gds and, with Magic, build/lef/bhima_buffer.lef, in which each pin is on
@@ -205,14 +258,16 @@ its own met4 shape and every other shape is an obstruction. Neither file is comm
 
 `signoff run signoff/bhima_buffer.toml` checks the macro as one: DRC in Magic and KLayout, LVS of
 the whole flattened layout against every cell file, the LEF check, and the settling rows on the
-macro extracted with its wiring between the leaves. It ended in SIGNOFF PASS on 2026-12-25, and a
-planted crossing of fm and fm_b at the top is caught by its LVS.
+macro extracted with its wiring between the leaves, at both gains. It ended in SIGNOFF PASS on
+2026-12-25, and a planted crossing of fm and fm_b at the top is caught by its LVS.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| 0.1% settling, fast mode | 1 us | 0.475 us | fs_hot | extracted macro |
-| 0.1% settling, low power | 8 us | 3.990 us | ss_cold | extracted macro |
-| Area | 25000 um2 | 24951 um2 | bounding box | layout |
+| 0.1% settling, fast mode | 1 us | 0.666 us | ss_cold | extracted macro |
+| 0.1% settling, low power | 8 us | 3.672 us | ss_cold | extracted macro |
+| 0.1% settling at gain 4, fast mode | 1 us | 0.662 us | ss_hot | extracted macro |
+| 0.1% settling at gain 4, low power | 8 us | 4.838 us | ss_cold | extracted macro |
+| Area | 25000 um2 | 24286 um2 | bounding box | layout |
 
 ![Layout of the bhima_buffer macro](bhima_buffer_layout.png)
 
