@@ -58,8 +58,8 @@ is named.
 | Gain 4: supply at tt; gain4 open and at vdd/2 | <= 140 / <= 25 uA; as at gain 2 | 86.8 uA; open 1.9991, vdd/2 86.1 uA and 63.0 deg | 14.4 uA; open 1.9978 | extracted leaves |
 | Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 80.3-85.7 us | 80.1-85.0 us | extracted leaves |
 | Bias start-up from 1 us and 1 ms ramps (project rows) | <= 101 us / <= 1100 us | 3.2-3.9 us and 845-894 us, both modes | | extracted leaves |
-| Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.80 mV at tt, 2.08 mV at worst (fs_hot); 16 samples kept and 3 repeated at every corner | | extracted leaves, controller RTL in d_cosim |
-| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 27.1-34.0 mV, 0.97-1.24 us | to low power: 25.1-41.9 mV, 2.16-4.99 us | extracted leaves |
+| Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.78 mV at tt, 0.98 mV at worst (ff_hot); 16 samples kept and 3 repeated at every corner | | extracted leaves, controller RTL in d_cosim |
+| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 37.2-43.6 mV, 1.04-1.32 us | to low power: 19.0-32.7 mV, 2.17-5.15 us | extracted leaves |
 | Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: the receiver settles in low power, 17.0 uA, >= 75.1 deg | open: low power, 14.4 uA, >= 81.0 deg | extracted leaves |
 | Area | 25,000 um2 for the macro | macro 24,286 um2; core 11,823, divider 4,960 | bias 3,608, mode receiver 616 (two) | layout |
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |

@@ -64,7 +64,7 @@ the limit, as a share of the limit (for the gain, of the 0.5% that the limit all
 | Supply current at tt | 140 uA / 25 uA | 86.5 uA | 14.4 uA | 38% / 43% | extracted |
 | Input offset sigma, 30 fixed-seed samples | 1.5 mV | 1.096 mV (ff_hot) | 1.043 mV (ss_cold) | 27% | extracted |
 | Bias start-up from a 100 us ramp to 1.7 V | 200 us | 85.7 us (ss_cold) | 85.0 us (ss_cold) | 57% | extracted |
-| Whole circuit into the SAR under bhima_ctrl, worst kept sample | 4 mV at tt, 10 mV | 0.80 mV at tt, 2.08 mV (fs_hot) | | 79% | extracted, controller RTL |
+| Whole circuit into the SAR under bhima_ctrl, worst kept sample | 4 mV at tt, 10 mV | 0.78 mV at tt, 0.98 mV (ff_hot) | | 81% | extracted, controller RTL |
 | Model against transistors, fast settling | 15% | 4.3% (ss_cold) to 6.4% (ss_hot) | | 57% | model and extracted |
 
 The offset rows run at tt,
@@ -284,7 +284,7 @@ checks are described in the notes "Mode controller (bhima_ctrl)".
 |---|---|---|---|
 | After reset | 2200 | 220 us | start-up limit 200 us plus low-power settling 8 us, with margin |
 | After a change to fast mode | 20 | 2.0 us | longest recovery to 0.4 mV, 1.31 us (ff_hot_rchigh), plus 50% |
-| After a change to low power | 75 | 7.5 us | longest recovery to 0.4 mV, 4.98 us (ss_cold), plus 50% |
+| After a change to low power | 75 | 7.5 us | longest recovery to 0.4 mV, 4.98 us (ss_cold), plus 50%; with the gain-4 core it is 5.15 us (ss_cold), 45% under the wait |
 
 The recoveries come from the acquire bench with the controller in d_cosim and all four leaves
 extracted, over the five corners and the seven crossings, run with `signoff sim` on 2026-12-25.

@@ -485,6 +485,11 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     1.15 V. The same devices in the earlier drawing's extraction converged, and removing any one
     of the receiver's logic devices made it converge, so the trouble is the matrix, not a weak
     node. Fix: the gain, loop and offset benches use the KLU solver, with which no point failed.
+    The acquire bench met a related trouble: inside the full sign-off, with the five corners side
+    by side, its tt run counted 18 acquisitions instead of 19 (the SAR's sequence itself differed
+    after the first mode change), twice in a row, while the same deck run alone gave 19. With KLU
+    the five corners ran side by side with 19 each. The cause inside the co-simulation was not
+    found.
     A second cause of missing figures was the gain bench's working-circuit check, 10 mV at
     mid-range at either gain, which a 2.7 mV offset sample exceeds at gain 4: it is now 5 mV of
     input offset.
