@@ -118,8 +118,8 @@ configuration in signoff/ and prints signoff/pending. It needs:
 - for the mode controller, Verilator 5, Icarus Verilog 13, Yosys with read_slang and
   OpenROAD-flow-scripts under $FLOW_HOME.
 
-`.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-25, with an
-empty HOME, it took 9 to 10 minutes on 8 cores. The acquire bench, with the controller in it, is the
+`.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-26, with an
+empty HOME, it took 17.5 minutes on 8 cores, and every configuration ended in SIGNOFF PASS. The acquire bench, with the controller in it, is the
 longest run at about 6 minutes a corner, and the corners run side by side.
 
 ## Layout of the project
