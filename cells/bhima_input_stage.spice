@@ -19,7 +19,7 @@ XMT4 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 p
 * fast PMOS corners.
 XMA1 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ 288 um2 a side: 10.9 mV um gives 0.91 mV of pair offset
 XMA2 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ l=3, W/L 32 a side: the longer gate raises |Vt| more than Vdsat, so the pair stays saturated lower
-XMA3 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ the longer gate raises |Vt| and Vsg more than it raises Vdsat, so the pair stays saturated lower
+XMA3 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ 6 um fingers, an even count, so each instance ends on a shared source strip
 XMA4 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ gm1 about 20% below the l=2 pair's at the same gate area, so the same C_fb; Cc follows it
 XMB1 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 XMB2 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74

@@ -59,7 +59,8 @@ XSPK3 zc g4 zq vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps
 XSPK4 zq g4 vrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * REPLICA OF O1
-* vrep is within 10 mV of o1 at tt, ss_cold and ff_hot, so the charge step is under 25 fC.
+* vrep is within 12 mV of o1 at tt, ss_cold and ff_hot in both modes (schematic, gain 2), so the
+* charge step on CCB is under 30 fC.
 XMRP vrep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1 unit: 1 uA fast
 XMRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=2 ad=2.175 as=4.35 pd=0.58 ps=16.16   $ the CS stage's current density, with the narrow finger's threshold
 
