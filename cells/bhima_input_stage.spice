@@ -1,4 +1,4 @@
-.subckt bhima_input_stage vdd vss inp inn pbias o1
+.subckt bhima_input_stage vdd vss inp inn pbias o1 c c_b
 
 * Device unit: the bias diode is 2 x pfet_01v8_lvt w=4 l=2 carrying Iu (2.0 uA fast, 0.30 uA low
 * power), so a PMOS of W = 4k um at l=2 carries k Iu/2. Diffusion areas follow a finger layout
@@ -12,30 +12,48 @@ XMT3 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 p
 XMT4 s pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 pd=5.74 ps=5.74
 
 * INPUT PAIR
-* inp drives the output-side half, so o1 falls as inp rises and the inverting second stage makes
-* inp the non-inverting input. Each side is 4 separate instances (ABBA/BAAB), so each draws its
+* Side A (gates ga, drains da) and side B (gates gb, drains db). The chopper joins inp to the side
+* whose branch feeds o1, so o1 falls as inp rises in both states and the inverting second stage
+* makes inp the non-inverting input. Each side is 4 separate instances (ABBA/BAAB), so each draws its
 * own mismatch. The n-well sits on vdd: the body effect adds 0.15-0.25 V of Vsg at the bottom of
 * the range (vin = 0.1 V at gain 4), which keeps the pair saturated above the mirror's Vgs at the
 * fast PMOS corners.
-XMA1 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ 288 um2 a side: 10.9 mV um gives 0.91 mV of pair offset
-XMA2 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ l=3, W/L 32 a side: the longer gate raises |Vt| more than Vdsat, so the pair stays saturated lower
-XMA3 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ 6 um fingers, an even count, so each instance ends on a shared source strip
-XMA4 d1 inn s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ gm1 about 20% below the l=2 pair's at the same gate area, so the same C_fb; Cc follows it
-XMB1 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-XMB2 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-XMB3 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-XMB4 o1 inp s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+XMA1 da ga s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ 288 um2 a side: 10.9 mV um gives 0.91 mV of pair offset
+XMA2 da ga s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ l=3, W/L 32 a side: the longer gate raises |Vt| more than Vdsat, so the pair stays saturated lower
+XMA3 da ga s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ 6 um fingers, an even count, so each instance ends on a shared source strip
+XMA4 da ga s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74   $ gm1 about 20% below the l=2 pair's at the same gate area, so the same C_fb; Cc follows it
+XMB1 db gb s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+XMB2 db gb s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+XMB3 db gb s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+XMB4 db gb s vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 
 * MIRROR LOAD
 * The lvt NMOS runs near weak inversion at its low Vgs, so gm_n/gm_p is 1.15-1.2 and its mismatch
 * reaches the input almost whole: it is sized in area beyond the pair's share. At W/L 42 a side it
-* runs at half the first cut's current density, 25 mV lower in Vgs, which the pair's d1 side needs
+* runs at half the first cut's current density, 25 mV lower in Vgs, which the diode side's pair half needs
 * at vin = 0.1 V.
-XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32   $ W/L 42 a side: Vgs 0.35 V at fs_hot in low power, 71 mV of headroom at vin = 0.1 V (46 at W/L 20)
-XMN2 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32   $ 378 um2 a side: 5.46 mV um gives 0.40 mV, about 0.5 mV at the input
-XMN3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32   $ 7 um fingers in three rows, the length of the earlier l=4.2 rows
-XMN4 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32
-XMN5 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32
-XMN6 o1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32
+XMN1 da ng vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32   $ W/L 42 a side: Vgs 0.35 V at fs_hot in low power, 71 mV of headroom at vin = 0.1 V (46 at W/L 20)
+XMN2 da ng vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32   $ 378 um2 a side: 5.46 mV um gives 0.40 mV, about 0.5 mV at the input
+XMN3 da ng vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32   $ 7 um fingers in three rows, the length of the earlier l=4.2 rows
+XMN4 db ng vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32
+XMN5 db ng vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32
+XMN6 db ng vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=1.74 ps=16.32
+
+* CHOPPER
+* State 0 (c low): ga on inn, gb on inp, side A's branch is the mirror's diode and side B's drives
+* o1. State 1 swaps both ends, so the pair's and the mirror's offsets change sign at the output while
+* the loop's sign stays. No switch carries DC current, so their resistance sets only poles: 1.1 kOhm
+* at 1.7 V against the pair's gate (about 200 MHz, as the divider's tap switch) and against the
+* branch node's 0.12 pF (above 1 GHz). c and c_b break before they make; in the gap ng and o1 hold
+* their charge on the mirror's gates and on Cc. Every switched node sits at 0.1-0.6 V, so nfets with
+* the full gate drive pass them.
+XCA0 ga c_b inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ inputs: as small as the tap switches, so a flip moves about 1 fC
+XCA1 ga c inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB0 gb c_b inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB1 gb c inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN0 ng c_b da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode: Ron well under the mirror's 1/gm (3 kOhm fast)
+XCN1 ng c db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCO0 o1 c_b db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ output: only gates and Cc on o1, so no DC drop
+XCO1 o1 c da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bhima_input_stage

@@ -17,7 +17,7 @@ echo "== real-number model against known answers and bad parameter files (tests/
 python3 tests/test_model.py || fail "the model gave a wrong answer or ran on a bad parameter file"
 
 echo "== leaf wiring against bhima_buffer (tests/leaf_wiring.py)"
-bind="vdd=vdd vss=0 vin=vin vout=vout fast=fast gain4=gain4"
+bind="vdd=vdd vss=0 vin=vin vout=vout fast=fast gain4=gain4 chop=chop"
 python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/loop.sp --split vout=xcore,xdiv $bind \
   || fail "benches/loop.sp is not wired as bhima_buffer"
 python3 tests/leaf_wiring.py cells/bhima_buffer.spice benches/model_loop.sp --split vout=xcore,xdiv $bind \
