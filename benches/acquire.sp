@@ -60,7 +60,7 @@ XMP2 vc2 selb2 vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMN3 vc3 sel3 vin 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3 vc3 selb3 vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XBUF vdd 0 vin vout fast 0 bhima_buffer   $ gain4 low: gain 2
+XBUF vdd 0 vin vout fast 0 0 bhima_buffer   $ gain4 low: gain 2; chop low: state 0
 
 * SAR SAMPLING NETWORK
 * sample switch: transmission gate (kit nfet w=4, pfet w=8, l=0.15; ~0.4 kOhm)

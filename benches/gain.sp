@@ -1,5 +1,5 @@
 * bhima-buffer closed-loop gain and input headroom
-.param vdd=1.8 fast=1 gain4=0 gain4_open=0
+.param vdd=1.8 fast=1 gain4=0 gain4_open=0 chop=0
 .csparam gnom={gain4 ? 4 : 2}
 .csparam vlo={gain4 ? 0.1 : 0.2}
 .csparam vhi={gain4 ? 0.3 : 0.6}
@@ -11,6 +11,7 @@ Rfast fsrc fast 1k
 * gain4_open = 1 leaves the pin open through 1e15 ohm, because a parameter cannot remove an element.
 Vgain4 gsrc 0 {gain4*vdd}
 Rgain4 gsrc gain4 {1k + gain4_open*1e15}
+Vchop chop 0 {chop*vdd}
 Vin vs 0 dc 0.4
 Rs vs vin 10k
 
@@ -19,8 +20,9 @@ Rs vs vin 10k
 * instances keep their inner nets reachable (the pair's nodes) once the core is extracted.
 XMODE vdd 0 fast fm fm_b bhima_mode
 XGAIN vdd 0 gain4 g4 g4_b bhima_mode
+XCHOP vdd 0 chop c c_b bhima_mode
 XBIAS vdd 0 fm fm_b pbias bhima_bias
-XCORE vdd 0 vin inn vout pbias fm fm_b g4 g4_b bhima_core
+XCORE vdd 0 vin inn vout pbias fm fm_b g4 g4_b c c_b bhima_core
 XDIV  vout inn 0 g4 g4_b bhima_divider
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
@@ -54,8 +56,8 @@ set figure = gain
 
 * PAIR HEADROOM AT THE BOTTOM OF THE RANGE
 * The smaller of the pair's two source-drain voltages, less 4kT/q, in mV.
-let vsda = v(xcore.x1.s)[0] - v(xcore.x1.d1)[0]
-let vsdb = v(xcore.x1.s)[0] - v(xcore.o1)[0]
+let vsda = v(xcore.x1.s)[0] - v(xcore.x1.da)[0]
+let vsdb = v(xcore.x1.s)[0] - v(xcore.x1.db)[0]
 let vsdmin = vsda
 if vsdb < vsda
   let vsdmin = vsdb

@@ -16,7 +16,7 @@ Rfast fsrc fast 1k
 Vgain4 gain4 0 PWL(0 {(1 - to4)*vdd} {tchange} {(1 - to4)*vdd} {tchange+5n} {to4*vdd})
 Vin vs 0 PWL(0 {vbefore} {tchange} {vbefore} {tchange+5n} {vafter})
 Rs vs vin 10k
-XBUF vdd 0 vin vout fast gain4 bhima_buffer
+XBUF vdd 0 vin vout fast gain4 0 bhima_buffer   $ chop low: state 0
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
 .tran {tmax} {tend} 0 {tmax}

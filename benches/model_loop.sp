@@ -4,14 +4,16 @@ Vdd vdd 0 {vdd}
 Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast 1k
 Vgain4 gain4 0 0
+Vchop chop 0 0
 Vin vs 0 dc {vin}
 Rs vs vin 10k
 
 * LEAVES AS IN BHIMA_BUFFER, PROBE ON THE CORE'S OUTPUT
 XMODE vdd 0 fast fm fm_b bhima_mode
 XGAIN vdd 0 gain4 g4 g4_b bhima_mode
+XCHOP vdd 0 chop c c_b bhima_mode
 XBIAS vdd 0 fm fm_b pbias bhima_bias
-XCORE vdd 0 vin inn vx pbias fm fm_b g4 g4_b bhima_core
+XCORE vdd 0 vin inn vx pbias fm fm_b g4 g4_b c c_b bhima_core
 XDIV  vout inn 0 g4 g4_b bhima_divider
 Vprobe vx vout dc 0 ac 1
 Iprobe 0 vx dc 0 ac 0

@@ -6,7 +6,7 @@ Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast 1k
 Vin vs 0 dc 0.4 ac 1
 Rs vs vin 10k
-XBUF vdd 0 vin vout fast 0 bhima_buffer   $ gain4 low: gain 2
+XBUF vdd 0 vin vout fast 0 0 bhima_buffer   $ gain4 low: gain 2; chop low: state 0
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * KLU gives wrong noise figures, so the sparse solver is kept for this deck.

@@ -6,7 +6,7 @@ Rfast_high vdd fast {fast > 0.5 ? 1k : 1e12}
 Rfast_low fast 0 {fast > 0.5 ? 1e12 : 1k}
 Vin vs 0 dc 0.4
 Rs vs vin 10k
-XBUF vdd 0 vin vout fast 0 bhima_buffer   $ gain4 low: gain 2
+XBUF vdd 0 vin vout fast 0 0 bhima_buffer   $ gain4 low: gain 2; chop low: state 0
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * A logic high on the mode pin comes from the same supply, so it carries the ripple too.

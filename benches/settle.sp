@@ -1,5 +1,5 @@
 * bhima-buffer settling of a 0.4 V output step into 2 pF
-.param vdd=1.8 fast=1 gain4=0
+.param vdd=1.8 fast=1 gain4=0 chop=0
 .param vlo={gain4 ? 0.15 : 0.3} vhi={gain4 ? 0.25 : 0.5}
 .csparam vmid={gain4 ? 0.2 : 0.4}
 .param tstep=1u tend={fast ? 5u : 25u} tmax={fast ? 1n : 5n}   $ 4 us or 24 us after the step: a 150 ns tail shows
@@ -11,9 +11,10 @@ Vdd vdd 0 {vdd}
 Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast 1k
 Vgain4 gain4 0 {gain4*vdd}
+Vchop chop 0 {chop*vdd}
 Vin vs 0 PWL(0 {vlo} {tstep} {vlo} {tstep+5n} {vhi})
 Rs vs vin 10k
-XBUF vdd 0 vin vout fast gain4 bhima_buffer
+XBUF vdd 0 vin vout fast gain4 chop bhima_buffer
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
 .tran {tmax} {tend} 0 {tmax}

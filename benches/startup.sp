@@ -7,6 +7,7 @@ Vmeterb vdd vdd_b dc 0
 Vfast fsrc 0 PWL(0 0 {ramp} {fast*vdd})
 Rfast fsrc fast 1k
 Vgain4 gain4 0 0
+Vchop chop 0 0
 Vin vs 0 PWL(0 0 {ramp} 0.4)
 Rs vs vin 10k
 
@@ -14,8 +15,9 @@ Rs vs vin 10k
 * XBIAS's supply runs through the meter Vmeterb, so that its own current can be read.
 XMODE vdd 0 fast fm fm_b bhima_mode
 XGAIN vdd 0 gain4 g4 g4_b bhima_mode
+XCHOP vdd 0 chop c c_b bhima_mode
 XBIAS vdd_b 0 fm fm_b pbias bhima_bias
-XCORE vdd 0 vin inn vout pbias fm fm_b g4 g4_b bhima_core
+XCORE vdd 0 vin inn vout pbias fm fm_b g4 g4_b c c_b bhima_core
 XDIV  vout inn 0 g4 g4_b bhima_divider
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
