@@ -8,19 +8,22 @@ from drawing import hline, new_layout, port, port_shape, power_tap, rect, vline,
 from drawing import via_stack as via_stack_off_grid
 
 # ---- FLOOR PLAN (um)
-# The divider stands at the left, beside the core's inverting input; the bias and the two
-# receivers (gain below, mode above) sit under the core, below a channel that carries pbias and
-# the mode and gain lines on met3. The gain lines run on to the divider's tap switches.
+# The divider stands at the left, beside the core's inverting input; the bias and the three
+# receivers (gain at the bottom, chop mirrored in the middle, mode at the top) sit under the core,
+# below a channel that carries pbias and the mode, gain and chop lines on met3. The gain lines run
+# on to the divider's tap switches.
 EDGE = 4.4  # left margin: the met4 supply spines
 BOTTOM = 0.5  # below the bias and the gain receiver
 GAP = 1.0  # between the divider and the core
 LOWER_GAP = 2.0  # between the bias and the receivers
-GAIN_SHIFT = 3.0  # the gain receiver sits right of the mode receiver, so their outputs' risers differ in x
+SHIFT = {"mode": 0.0, "chop": 3.0, "gain": 6.0}  # steps to the right, so that the outputs' risers differ in x
 TRACK = 0.6  # met3 channel tracks and met4 risers
 PITCH = 1.4  # channel track pitch
-CHANNEL = ["pbias", "fm_b", "fm", "g4_b", "g4"]  # tracks from the bottom up
+CHANNEL = ["pbias", "fm_b", "fm", "g4_b", "g4", "c_b", "c"]  # tracks from the bottom up
 STRAP = 1.6  # met5 supply straps
 SPINE = {"vss": 1.0, "vdd": 3.0}  # x of the met4 spines
+RISER_FOOT = 0.5  # a receiver output's riser lands this far inside the cell's edge, over its vdd rail
+FOOT = 0.4  # that landing's pads, narrow enough for the receiver's met2 spacing
 
 # Core-local points where the top reaches the core's inner ports and rails, chosen clear of the
 # core's own wiring on the metals that each stack passes.
@@ -53,12 +56,16 @@ def via_stack(cell, x, y, bottom, top, width, height):
     return via_stack_off_grid(cell, grid(x), grid(y), bottom, top, width, height)
 
 
-def place(top, child, x, y):
-    """Place child with its bounding box's lower left corner at (x, y); returns the offset."""
+def place(top, child, x, y, mirror=False):
+    """Place child with its bounding box's lower left corner at (x, y), mirrored in y if asked;
+    returns the instance's transformation."""
     box = child.dbbox()
-    offset = db.DVector(x - box.left, y - box.bottom)
-    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(offset)))
-    return offset
+    if mirror:
+        trans = db.DTrans(db.DTrans.M0, db.DVector(x - box.left, y + box.top))
+    else:
+        trans = db.DTrans(db.DVector(x - box.left, y - box.bottom))
+    top.insert(db.DCellInstArray(child.cell_index(), trans))
+    return trans
 
 
 def draw(layout):
@@ -67,16 +74,20 @@ def draw(layout):
     divider = bhima_divider.draw(layout)
     bias = bhima_bias.draw(layout)
     mode = bhima_mode.draw(layout)
+    receiver = mode.dbbox()
 
     # PLACEMENT
     # The mode receiver's vdd rail is level with the bias's vdd and the gain receiver's vss with the
     # bias's vss, so that each pair shares one met5 strap: separate straps there would stand closer
-    # than met5's spacing, and their via4 cuts would merge.
+    # than met5's spacing, and their via4 cuts would merge. The chop receiver between them is
+    # mirrored: its vss rail abuts the mode receiver's, and its vdd rail is joined to the gain
+    # receiver's across the gap, so it needs no strap of its own.
     mode_y = BOTTOM + TAPS["bias"]["vdd"][0][1] - TAPS["mode"]["vdd"][0][1]
     gain_y = BOTTOM + TAPS["bias"]["vss"][0][1] - TAPS["gain"]["vss"][0][1]
-    lower = max(bias.dbbox().height(), mode_y - BOTTOM + mode.dbbox().height())
-    if mode_y < gain_y + mode.dbbox().height() + 2.0:
-        raise ValueError("the two receivers overlap")
+    chop_y = mode_y - receiver.height()
+    if chop_y < gain_y + receiver.height():
+        raise ValueError("the three receivers do not fit between the bias's rails")
+    lower = max(bias.dbbox().height(), mode_y - BOTTOM + receiver.height())
     channel = len(CHANNEL) * PITCH + 1.0
     core_bottom = BOTTOM + lower + channel
     height = max(core_bottom + core.dbbox().height(), BOTTOM + divider.dbbox().height())
@@ -87,17 +98,26 @@ def draw(layout):
     at["core"] = place(top, core, core_left, core_bottom)
     at["bias"] = place(top, bias, core_left, BOTTOM)
     receiver_x = core_left + bias.dbbox().width() + LOWER_GAP
-    at["mode"] = place(top, mode, receiver_x, mode_y)
-    at["gain"] = place(top, mode, receiver_x + GAIN_SHIFT, gain_y)
-    if receiver_x + GAIN_SHIFT + mode.dbbox().width() > core_left + core.dbbox().width():
-        raise ValueError("the gain receiver reaches past the core's right edge")
+    at["mode"] = place(top, mode, receiver_x + SHIFT["mode"], mode_y)
+    at["chop"] = place(top, mode, receiver_x + SHIFT["chop"], chop_y, mirror=True)
+    at["gain"] = place(top, mode, receiver_x + SHIFT["gain"], gain_y)
+    if receiver_x + max(SHIFT.values()) + receiver.width() > core_left + core.dbbox().width():
+        raise ValueError("a receiver reaches past the core's right edge")
 
     def core_point(point):
-        return db.DPoint(point[0], point[1]) + at["core"]
+        return at["core"] * db.DPoint(point[0], point[1])
 
     def leaf_port(cell, name, key):
         metal, box = port_shape(cell, name)
-        return metal, box.moved(at[key])
+        return metal, at[key] * box
+
+    # chop's vdd rail joined to the gain receiver's across the gap, on met1 and n-well
+    gain_box, chop_box = at["gain"] * receiver, at["chop"] * receiver
+    _, gain_vdd = leaf_port(mode, "vdd", "gain")
+    _, chop_vdd = leaf_port(mode, "vdd", "chop")
+    left, right = gain_box.left + bhima_mode.WELL, chop_box.right - bhima_mode.WELL
+    rect(top, "met1", left, gain_vdd.bottom, right, chop_vdd.top)
+    rect(top, "nwell", gain_box.left, gain_box.top - 0.5, chop_box.right, chop_box.bottom + 0.5)
 
     # CHANNEL TRACKS, MET3
     track_y = {name: BOTTOM + lower + 0.8 + i * PITCH for i, name in enumerate(CHANNEL)}
@@ -115,15 +135,17 @@ def draw(layout):
             via_stack(top, x, track_y[name], metal, "met3", TRACK, TRACK)
             reach[name].append(x)
 
-    # gain receiver: met4 risers from its outputs over the mode receiver, which has no met3 or met4
-    for name, port_name in (("g4", "fm"), ("g4_b", "fm_b")):
-        metal, box = leaf_port(mode, port_name, "gain")
-        foot = db.DPoint(box.center().x, box.top + 0.3)
-        vline(top, foot.x, box.top - 0.3, foot.y, metal, 0.5)
-        via_stack(top, foot.x, foot.y, metal, "met4", TRACK, TRACK)
-        vline(top, foot.x, foot.y, track_y[name], "met4", TRACK)
-        via_stack(top, foot.x, track_y[name], "met3", "met4", TRACK, TRACK)
-        reach[name].append(foot.x)
+    # gain and chop receivers: met4 risers from their outputs' ends over the receivers above, which
+    # have no met3 or met4; each lands on its output at the end nearest the vdd rail
+    for key, pairs in (("gain", (("g4", "fm"), ("g4_b", "fm_b"))), ("chop", (("c", "fm"), ("c_b", "fm_b")))):
+        for name, port_name in pairs:
+            metal, box = leaf_port(mode, port_name, key)
+            y = box.top - RISER_FOOT if key == "gain" else box.bottom + RISER_FOOT
+            foot = db.DPoint(box.center().x, y)
+            via_stack(top, foot.x, foot.y, metal, "met4", FOOT, FOOT)
+            vline(top, foot.x, foot.y, track_y[name], "met4", TRACK)
+            via_stack(top, foot.x, track_y[name], "met3", "met4", TRACK, TRACK)
+            reach[name].append(foot.x)
 
     # core above: met4 risers down from its gate lines and pbias
     risers = {name: (core_point(point), "met2") for name, point in CORE_LINES.items()}
@@ -177,7 +199,10 @@ def draw(layout):
     # Each receiver's input is taken left on met3, clear of its tap stacks, then down on met4: the
     # mode pin in the gap beside the bias, the gain pin between the two receivers' left edges.
     pins = {}
-    for key, name, x in (("mode", "fast", receiver_x - LOWER_GAP / 2), ("gain", "gain4", receiver_x + GAIN_SHIFT / 2)):
+    pin_x = {"fast": receiver_x - LOWER_GAP / 2, "chop": receiver_x + SHIFT["chop"] / 2,
+             "gain4": receiver_x + (SHIFT["chop"] + SHIFT["gain"]) / 2}
+    for key, name in (("mode", "fast"), ("chop", "chop"), ("gain", "gain4")):
+        x = pin_x[name]
         metal, box = leaf_port(mode, "fast", key)
         port_x = box.left + 0.3
         y = box.center().y
@@ -191,7 +216,7 @@ def draw(layout):
     for key, nets in TAPS.items():
         for name, points in nets.items():
             for x, y in points:
-                point = db.DPoint(x, y) + at[key]
+                point = at[key] * db.DPoint(x, y)
                 power_tap(top, grid(point.x), grid(point.y), "met1")
                 # rails a few nm apart share one strap
                 level = next((y for net, y in straps if net == name and abs(y - point.y) < 0.2), point.y)
@@ -211,6 +236,7 @@ def draw(layout):
     port(top, "met4", vout_pin, "vout")
     port(top, "met4", pins["fast"], "fast")
     port(top, "met4", pins["gain4"], "gain4")
+    port(top, "met4", pins["chop"], "chop")
     return top
 
 
