@@ -18,7 +18,8 @@ XMSWN mid fm mid 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 XSCC mid fm_b mid 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=8.58
 XMSWP mid fm_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.tran 0.1n 5u 0 1n
+* A 1 ns step limit moved the gaps by up to 0.3 ns; at 0.2 ns they are within 0.02 ns of a 0.02 ns run.
+.tran 0.1n 5u 0 0.2n
 .control
 set num_threads=1
 save v(vdd) v(fm) v(fm_b)

@@ -6,29 +6,14 @@
 * finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
 * PULL-DOWN
-* An open pin selects low power. The 20-stack acts as one 0.42 x 320 um NMOS: 0.42/16 alone carries
-* 4.3 uA at 1.9 V, ff, 85 C, the stack 0.2 uA there, and it still discharges an open pin in 1.5 us.
-* l=16, because the ss model of the 0.42/20 bin stops ngspice (Pclm < 0).
-XPD01 fast vdd pd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD02 pd1 vdd pd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD03 pd2 vdd pd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD04 pd3 vdd pd4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD05 pd4 vdd pd5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD06 pd5 vdd pd6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD07 pd6 vdd pd7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD08 pd7 vdd pd8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD09 pd8 vdd pd9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD10 pd9 vdd pd10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD11 pd10 vdd pd11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD12 pd11 vdd pd12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD13 pd12 vdd pd13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD14 pd13 vdd pd14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD15 pd14 vdd pd15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD16 pd15 vdd pd16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD17 pd16 vdd pd17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD18 pd17 vdd pd18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD19 pd18 vdd pd19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPD20 pd19 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* An open pin selects low power. The 4-stack acts as one 0.42 x 64 um NMOS: it takes an open pin
+* with 1 pF on it from vdd to the low state in 1.2-1.9 us, and a driver holding the pin high feeds it
+* 0.97 uA at 1.9 V, ff, 85 C (0.90 uA at tt). l=16, because the ss model of the 0.42/20 bin stops
+* ngspice (Pclm < 0).
+XPD1 fast vdd pd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD2 pd1 vdd pd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD3 pd2 vdd pd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD4 pd3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SCHMITT TRIGGER
 * x = NOT fast. At vdd/2 only one feedback path conducts (N3-N1 with x high, P1-P3 with x low). The

@@ -11,15 +11,16 @@ STRAP = 0.26  # met1 drain straps
 # heights: vss rail, pull-down stack and its gate bar, long-L row, ptap strip, N band, channel, P band
 Y_STACK = 1.35  # lowest stack row
 STACK_PITCH = 0.69  # diffusion spacing plus the 0.42 um row
-Y_LONG = 9.3  # XNA6 and XNB6, gate tabs below
-Y_STRIP = 10.0  # ptap strip under the N band
-Y_NBOT = 10.8  # N band rows aligned at their bottoms
-TRACKS = [12.2, 12.78, 13.36, 13.94]  # met2 channel tracks
-Y_WELL = 13.0
-Y_PTOP = 16.3  # P band rows aligned at their tops
-Y_VDD = 16.6
+STACK_ROWS = 2  # even, so that the serpentine ends at the left, on the vss link
+Y_LONG = Y_STACK + STACK_ROWS * STACK_PITCH + 1.05  # XNA6 and XNB6, gate tabs below
+Y_STRIP = Y_LONG + 0.7  # ptap strip under the N band
+Y_NBOT = Y_LONG + 1.5  # N band rows aligned at their bottoms
+TRACKS = [Y_NBOT + 1.4 + 0.58 * i for i in range(4)]  # met2 channel tracks
+Y_WELL = Y_NBOT + 2.2
+Y_PTOP = Y_NBOT + 5.5  # P band rows aligned at their tops
+Y_VDD = Y_PTOP + 0.3
 
-# pull-down stack: two l=16 poly stripes across ten diffusion rows
+# pull-down stack: two l=16 poly stripes across two diffusion rows
 STACK_X = 0.6
 PD_L = 16.0
 SIDE = 33.75  # ptap side strip joining the ptap strip to the vss rail, right of the stack
@@ -48,7 +49,7 @@ COLUMNS = [
     ("delay_b", 31.25, (0.42, 0.15), None, "sb", 0, "db", 3),
 ]
 PAD = 0.3  # gate pad left of its stem, over the sources
-DROP = 10.95  # met1 to met2 below the channel, for the long row
+DROP = Y_NBOT + 0.15  # met1 to met2 below the channel, for the long row
 
 
 def strip(cell, sx, y, w):
@@ -139,7 +140,7 @@ def draw(layout):
     stripe_a = STACK_X + SD
     stripe_b = stripe_a + PD_L + SD
     stack_right = stripe_b + PD_L + SD
-    rows = [Y_STACK + (9 - r) * STACK_PITCH for r in range(10)]
+    rows = [Y_STACK + (STACK_ROWS - 1 - r) * STACK_PITCH for r in range(STACK_ROWS)]
     for y in rows:
         rect(cell, "diff", STACK_X, y, stack_right, y + 0.42)
     rect(cell, "nsdm", STACK_X - 0.125, rows[-1] - 0.125, stack_right + 0.125, rows[0] + 0.42 + 0.125)
@@ -157,10 +158,10 @@ def draw(layout):
     for y in rows:
         for x in ends.values():
             rect(cell, "licon", x - 0.085, y + 0.125, x + 0.085, y + 0.295)
-    for r in range(9):
+    for r in range(STACK_ROWS - 1):
         x = ends["R" if r % 2 == 0 else "L"]
         rect(cell, "li1", x - 0.085, rows[r + 1] + 0.045, x + 0.085, rows[r] + 0.375)
-    rect(cell, "li1", ends["L"] - 0.085, RAIL - 0.02, ends["L"] + 0.085, rows[9] + 0.375)  # vss
+    rect(cell, "li1", ends["L"] - 0.085, RAIL - 0.02, ends["L"] + 0.085, rows[-1] + 0.375)  # vss
 
     # RAILS, PTAP STRIP AND WELL
     width = SIDE + 0.5 + WELL
