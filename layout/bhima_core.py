@@ -8,14 +8,29 @@ from drawing import (
 # ---- BHIMA_CORE
 PAIR_ORDER = ["ABBA", "BAAB"]  # row 1 (upper), row 2; each letter one instance of PAIR_FINGERS
 PAIR_FINGERS = 4
-MIRROR_ORDER = ["ABBAAB", "BAABBA", "ABBAAB"]  # each row's drain strips: A = d1 (XMN1..3), B = o1 (XMN4..6)
+MIRROR_ORDER = ["ABBAAB", "BAABBA", "ABBAAB"]  # each row's drain strips: A = da (XMN1..3), B = db (XMN4..6)
 MIRROR_ROWS = (2.0, 10.6, 19.2)
 CS_ROWS = (2.0, 14.0)  # gate bars face each other between the rows
+RISER = 0.26  # met2 off a switch strip, between its neighbours' vias
 UP = 14.0  # the pair, tail and load rows sit above the mirror's three rows
+PAIR_ROWS = (25.5 + UP, 17.2 + UP)
 
-X_S, X_D1, X_INN = 1.0, 2.2, 3.4  # trunks left of the pair
-X_VREP, X_O1, X_INP, X_PB = 68.3, 69.5, 70.7, 71.9  # trunks between the stages
+X_S, X_GA, X_INN, X_GB = 1.0, 2.2, 3.4, 4.6  # trunks left of the pair
+X_NG, X_DA, X_DB, X_O1 = 62.0, 63.2, 64.4, 65.6  # trunks right of the mirror, up to the pair
+X_VREP, X_INP, X_PB = 68.3, 70.7, 71.9  # trunks between the stages
 X_VOUT = 129.5
+
+# Chopper: the input switches left of the mirror's ring under their gate trunks, the output
+# switches between the rings, c and c_b across under the mirror's ring. Each group of four is
+# mirrored about its vertical centre line, so a switch of state 0 and its state-1 partner, and the
+# two sides' strips, are mirror images.
+INPUT_QUAD = (6.5, 21.5)
+OUTPUT_QUAD = (66.5, 1.5)
+INP_RUN = 28.6  # inp's met2 from its trunk to the input switches, between the pair's well and the ring
+X_INP_DOWN = 9.4  # inp's met3 down to the input switches
+C_RUN, CB_RUN = -0.5, -1.25  # under the ring, 0.5 um or more above CCB's plate (vout)
+X_CB, X_C = 44.0, 46.0  # c_b and c down to the bottom edge
+JUMP_Y = -6.6  # c and c_b cross the switch area's buses on met3 down to here
 
 # Below the rings: CCB, the switch area, then CCA and CCC, all 35 um tall. The top runs a met4
 # riser down from pbias at X_PB, so no met4 crosses that column; the mode and gain lines end at
@@ -25,12 +40,47 @@ SWITCH_Y = -9.0  # XSCC, XSCA and XSRZ
 PARK_Y = -20.01  # park row, its strips level with CCB's met4 strip
 MRN_Y = -32.0
 Z_BUS, ZC_BUS, ZB_BUS, N1_BUS = -5.5, -6.5, -7.0, -7.0
-VREP_RUN = -3.5  # vrep's met3 from X_VREP to the park row
+VREP_RUN = -4.5  # vrep's met3 from X_VREP to the park row, under o1's stack down to RZA
 ZC_RUN = -1.2  # zc's met4 over the gap above CCA, to CCC
 X_ZC = 76.4  # zc's met3 riser, right of RZB and 1.2 um off CCA's plate
 X_Z_DOWN = 79.5  # z's met4 down onto CCA
 X_ZC_DOWN = 109.0  # zc's met4 down onto CCC
 X_G4 = 58.0  # g4's line, off the park row's g4 bar
+
+
+def switch_quad(cell, x, y):
+    """Four w=1 l=0.15 switches on two diffusions, one above the other: strips column, middle,
+    column in each, the columns joined on met2.
+
+    The upper row's right gate and the lower row's left gate share the bar between the rows; the
+    other two gates, the other phase, have pads above and below. Returns the strip x, the strips'
+    via heights (lower, upper) and the exits where each gate's met2 line starts: the shared bar's
+    on the right, the upper pad's on the left and the lower pad's on the right.
+    """
+    rows = [mos_row(cell, x, y + 2.15 * i, 1.0, 0.15, "tb", "n") for i in range(2)]
+    left, right = [(x1 + x2) / 2 for x1, x2 in rows[0]["gates"]]
+    shared, above, below = rows[0]["bar"]["t"], rows[1]["bar"]["t"], rows[0]["bar"]["b"]
+    # A lone 0.15 um gate is narrower than its bar's contact: each pad is widened to 0.37 um.
+    for name in ("poly", "li1", "met1"):
+        rect(cell, name, left - 0.185, above - BAR / 2, left + 0.185, above + BAR / 2)
+        rect(cell, name, right - 0.185, below - BAR / 2, right + 0.185, below + BAR / 2)
+        rect(cell, name, left - 0.185, shared - BAR / 2, right + 0.185, shared + BAR / 2)
+
+    strips = rows[0]["strips"]
+    vias = (y + 0.5, y + 2.65)
+    for x_strip in (strips[0], strips[2]):
+        for y_via in vias:
+            via1(cell, x_strip, y_via)
+        vline(cell, x_strip, vias[0] - 0.05, vias[1] + 0.05, "met2", RISER)
+    via1(cell, strips[1], vias[1])
+    via_stack(cell, strips[1], vias[0], "met1", "met3", 0.3, 0.5)
+
+    exits = {"shared": (x + 2.2, shared), "upper": (x - 0.45, above), "lower": (x + 1.5, below)}
+    for name, bar_x in (("shared", right), ("upper", left), ("lower", right)):
+        x_exit, y_exit = exits[name]
+        rect(cell, "met1", min(bar_x, x_exit) - 0.25, y_exit - BAR / 2, max(bar_x, x_exit) + 0.25, y_exit + BAR / 2)
+        via_stack(cell, x_exit, y_exit, "met1", "met2")
+    return {"strips": strips, "vias": vias, **exits}
 
 
 def draw(layout):
@@ -43,7 +93,8 @@ def draw(layout):
     # fF on inn (fb) slows the loop's settling.
     pair_x = 6.5
     last = 4 * PAIR_FINGERS + 2
-    for order, y0 in zip(PAIR_ORDER, (25.5 + UP, 17.2 + UP)):
+    pair_bars = {"t": [], "b": []}
+    for order, y0 in zip(PAIR_ORDER, PAIR_ROWS):
         tags = ["d"] + ["t" if side == "A" else "b" for side in order for _ in range(PAIR_FINGERS)] + ["d"]
         row = mos_row(cell, pair_x, y0, 6, 3, tags, "p", lvt=True, pad_side="t", taps=[y0 + 1, y0 + 3, y0 + 5])
         st = row["strips"]
@@ -52,21 +103,17 @@ def draw(layout):
         for k in range(2, last - 1, 2):
             drain[order[(k - 2) // PAIR_FINGERS]].append(st[k])
         bus(cell, source, y0 + 1, x1=X_S)
-        bus(cell, drain["A"], y0 + 3, x1=X_D1)
-        bus(cell, drain["B"], y0 + 5, x2=X_O1)
+        bus(cell, drain["A"], y0 + 3, x2=X_DA)
+        bus(cell, drain["B"], y0 + 5, x2=X_DB)
         drop(cell, X_S, y0 + 1)
-        drop(cell, X_D1, y0 + 3)
-        drop(cell, X_O1, y0 + 5)
-        first_a = row["gates"][tags.index("t")][0]
-        bar_out(cell, first_a, 6.0, row["bar"]["t"])
-        hline(cell, 6.0, X_INN, row["bar"]["t"])
-        drop(cell, X_INN, row["bar"]["t"])
-        last_b = row["gates"][len(tags) - 1 - tags[::-1].index("b")][1]
-        bar_out(cell, last_b, 66.9, row["bar"]["b"])
-        hline(cell, 66.9, X_INP, row["bar"]["b"])
-        drop(cell, X_INP, row["bar"]["b"])
-    trunk(cell, X_INN, 17.2 + UP + 6 + BAR_GAP + BAR / 2, 25.5 + UP + 6 + BAR_GAP + BAR / 2)
-    trunk(cell, X_INP, 17.2 + UP - BAR_GAP - BAR / 2, 25.5 + UP - BAR_GAP - BAR / 2)
+        drop(cell, X_DA, y0 + 3)
+        drop(cell, X_DB, y0 + 5)
+        for side, x_gate in (("t", X_GA), ("b", X_GB)):
+            pair_bars[side].append(row["bar"][side])
+            first = row["gates"][tags.index(side)][0]
+            bar_out(cell, first, 6.0, row["bar"][side])
+            hline(cell, 6.0, x_gate, row["bar"][side])
+            drop(cell, x_gate, row["bar"][side])
 
     # tail: 20 fingers (XMT1..4), dummies, then XMRP on the dummy's vdd strip
     tail_y = 33.8 + UP
@@ -97,14 +144,53 @@ def draw(layout):
         drain = {"A": [], "B": []}
         for k in range(2, 13, 2):
             drain[order[(k - 2) // 2]].append(st[k])
-        bus(cell, drain["A"], mir_y + 3.5, x1=X_D1)
-        bus(cell, drain["B"], mir_y + 5.8, x2=X_O1)
-        drop(cell, X_D1, mir_y + 3.5)
-        drop(cell, X_O1, mir_y + 5.8)
-        bar_out(cell, mirror["gates"][1][0], 12.8, mirror["bar"]["t"])
-        hline(cell, 12.8, X_D1, mirror["bar"]["t"])
-        drop(cell, X_D1, mirror["bar"]["t"])
-    trunk(cell, X_D1, MIRROR_ROWS[0] + 3.5, 25.5 + UP + 3)
+        bus(cell, drain["A"], mir_y + 3.5, x2=X_DA)
+        bus(cell, drain["B"], mir_y + 5.8, x2=X_DB)
+        drop(cell, X_DA, mir_y + 3.5)
+        drop(cell, X_DB, mir_y + 5.8)
+        bar_out(cell, mirror["gates"][-2][1], 60.2, mirror["bar"]["t"])
+        hline(cell, 60.2, X_NG, mirror["bar"]["t"])
+        drop(cell, X_NG, mirror["bar"]["t"])
+
+    # CHOPPER, INPUT SWITCHES: ga [c_b] inn [c] gb over ga [c] inp [c_b] gb (XCA0 XCB1, XCA1 XCB0)
+    # Each column and the middle strip above turn left to their trunks, one above the other.
+    chop_in = switch_quad(cell, *INPUT_QUAD)
+    x_ga, x_inn, x_gb = chop_in["strips"]
+    turn = chop_in["upper"][1] + 0.775
+    turns = {}
+    for x, x_trunk, y_from, y in ((x_ga, X_GA, chop_in["vias"][0], turn), (x_inn, X_INN, chop_in["vias"][1], turn + 0.8),
+                                  (x_gb, X_GB, chop_in["vias"][0], turn + 1.6)):
+        vline(cell, x, y_from - 0.05, y, "met2", RISER)
+        rect(cell, "met2", x_trunk, y - TRACK / 2, x + RISER / 2, y + TRACK / 2)
+        drop(cell, x_trunk, y)
+        turns[x_trunk] = y
+    trunk(cell, X_GA, turns[X_GA], max(pair_bars["t"]))
+    trunk(cell, X_INN, turns[X_INN], max(pair_bars["t"]))
+    trunk(cell, X_GB, turns[X_GB], max(pair_bars["b"]))
+
+    # inp: its trunk, met2 along the gap under the pair's well, met3 down to the lower middle strip
+    trunk(cell, X_INP, INP_RUN, 34.0)
+    drop(cell, X_INP, INP_RUN)
+    hline(cell, X_INP_DOWN, X_INP, INP_RUN)
+    drop(cell, X_INP_DOWN, INP_RUN)
+    vline(cell, X_INP_DOWN, chop_in["vias"][0], INP_RUN, "met3", TRACK)
+    hline(cell, x_inn, X_INP_DOWN, chop_in["vias"][0], "met3", TRACK)
+
+    # CHOPPER, OUTPUT SWITCHES: db [c] ng [c_b] da over db [c_b] o1 [c] da (XCN1 XCN0, XCO0 XCO1)
+    # da turns above db's drop for the lowest mirror row.
+    chop_out = switch_quad(cell, *OUTPUT_QUAD)
+    x_db, x_ng, x_da = chop_out["strips"]
+    turn = chop_out["upper"][1] + 0.775
+    for x, x_trunk, y_from, y in ((x_db, X_DB, chop_out["vias"][0], turn), (x_ng, X_NG, chop_out["vias"][1], turn + 0.8),
+                                  (x_da, X_DA, chop_out["vias"][0], turn + 2.7)):
+        vline(cell, x, y_from - 0.05, y, "met2", RISER)
+        rect(cell, "met2", x_trunk, y - TRACK / 2, x + RISER / 2, y + TRACK / 2)
+        drop(cell, x_trunk, y)
+        turns[x_trunk] = y
+    trunk(cell, X_NG, turns[X_NG], MIRROR_ROWS[-1] + 7 + BAR_GAP + BAR / 2)
+    trunk(cell, X_DA, MIRROR_ROWS[0] + 3.5, max(PAIR_ROWS) + 3)
+    trunk(cell, X_DB, turns[X_DB], max(PAIR_ROWS) + 5)
+    hline(cell, X_O1, x_ng, chop_out["vias"][0], "met3", TRACK)  # o1, to the lower middle strip
 
     # SECOND STAGE: PMOS LOAD ROWS IN THEIR OWN N-WELL
     rect(cell, "nwell", 73.62, 15.02 + UP, 128.05, 35.98 + UP)
@@ -145,10 +231,8 @@ def draw(layout):
         hline(cell, 74.8, X_O1, cs["bar"][side])
         drop(cell, X_O1, cs["bar"][side])
 
-    # vss: the two ptap rings joined
-    hline(cell, 61.05, 74.05, 0.25)
-    for x in (61.05, 74.05):
-        via1(cell, x, 0.25)
+    # vss: the two ptap rings joined by a ptap strip, under the output switches' lines
+    tap_strip(cell, 61.3, 0.0, 73.8, 0.5)
 
     # MILLER CAPACITORS: top plates zb (CCB), z (CCA) and zc (CCC), bottom plates on vout
     ccb_strip, ccb_plate = mim(cell, 1.0, -37.3, 35.0, 35.0)
@@ -162,7 +246,7 @@ def draw(layout):
     rza_bottom, rza_top = res_high_po(cell, 71.5, -2.0 - 8.9 - 2 * RES_HEAD, 8.9)
     rzb_bottom, rzb_top = res_high_po(cell, 74.2, -2.0 - 20.2 - 2 * RES_HEAD, 20.2)
     x_rza, x_rzb = rza_top.center().x, rzb_top.center().x
-    trunk(cell, X_O1, -3.0, 25.5 + UP + 5)
+    trunk(cell, X_O1, -3.0, max(CS_ROWS) - BAR_GAP - BAR / 2)
     via_stack(cell, X_O1, -3.0, "met1", "met3", TRUNK, TRUNK)
     hline(cell, X_O1, x_rza, -3.0, "met1")
     vline(cell, x_rza, rza_bottom.center().y, rzb_bottom.center().y, "met1")
@@ -237,14 +321,31 @@ def draw(layout):
     via_stack(cell, X_G4, park["bar"]["b"], "met1", "met2")
     lines["g4"] = vline(cell, X_G4, park["bar"]["b"], end)
 
+    # CHOP LINES: each switch gate down to a run under the mirror's ring, then the runs down the
+    # switch area, over its buses on met3. The input switches' shared bar and the output switches'
+    # pads are on c, the others on c_b.
+    level = {"c": C_RUN, "c_b": CB_RUN}
+    reach = {"c": [], "c_b": []}
+    for quad, shared, pads in ((chop_in, "c", "c_b"), (chop_out, "c_b", "c")):
+        for exit_name, name in (("shared", shared), ("upper", pads), ("lower", pads)):
+            x, y = quad[exit_name]
+            vline(cell, x, y, level[name])
+            reach[name].append(x)
+    for name, x in (("c", X_C), ("c_b", X_CB)):
+        hline(cell, min(reach[name]), max(reach[name]), level[name])
+        via_stack(cell, x, level[name], "met2", "met3", TRUNK, TRUNK)
+        vline(cell, x, level[name], JUMP_Y, "met3", TRUNK)
+        via_stack(cell, x, JUMP_Y, "met2", "met3", TRUNK, TRUNK)
+        lines[name] = vline(cell, x, JUMP_Y, end)
+
     # PORTS
     port(cell, "met1", db.DBox(4.8, 15.2 + UP, 5.3, 39.8 + UP), "vdd")
     port(cell, "met1", db.DBox(11.55, 0.0, 12.05, 14.2), "vss")
     port(cell, "met3", db.DBox(X_INN - 0.3, 24.0 + UP, X_INN + 0.3, 32.0 + UP), "inn")
-    port(cell, "met3", db.DBox(X_INP - 0.3, 17.0 + UP, X_INP + 0.3, 24.8 + UP), "inp")
+    port(cell, "met3", db.DBox(X_INP - 0.3, INP_RUN, X_INP + 0.3, 34.0), "inp")
     port(cell, "met3", db.DBox(X_PB - 0.3, 23.0 + UP, X_PB + 0.3, 37.0 + UP), "pbias")
     port(cell, "met3", vout, "vout")
-    for name in ("fm", "fm_b", "g4", "g4_b"):
+    for name in ("fm", "fm_b", "g4", "g4_b", "c", "c_b"):
         port(cell, "met2", lines[name], name)
     return cell
 
