@@ -23,7 +23,7 @@ CHANNEL = ["pbias", "fm_b", "fm", "g4_b", "g4", "c_b", "c"]  # tracks from the b
 STRAP = 1.6  # met5 supply straps
 SPINE = {"vss": 1.0, "vdd": 3.0}  # x of the met4 spines
 RISER_FOOT = 0.5  # a receiver output's riser lands this far inside the cell's edge, over its vdd rail
-FOOT = 0.4  # that landing's pads, narrow enough for the receiver's met2 spacing
+FOOT = 0.4  # that landing's pads across the output line, narrow enough for the receiver's met2 spacing
 
 # Core-local points where the top reaches the core's inner ports and rails, chosen clear of the
 # core's own wiring on the metals that each stack passes.
@@ -36,12 +36,13 @@ CORE_VOUT_STRAP = 51.5  # met4 across the core, clear of the tail's gate bar and
 DIVIDER_VOUT_FINGER = 3.0  # Cf's bottom plate to the vout riser, clear of the capm
 DIVIDER_VOUT_DROP = 4.9  # below the plate's top edge: under the core's vout strap, above fb's met4
 # met2 gate lines at the core's bottom edge
-CORE_LINES = {"fm": (66.585, -37.0), "fm_b": (40.585, -37.0), "g4": (58.0, -37.0), "g4_b": (62.585, -37.0)}
+CORE_LINES = {"fm": (66.585, -37.0), "fm_b": (40.585, -37.0), "g4": (58.0, -37.0), "g4_b": (62.585, -37.0),
+              "c": (46.0, -37.0), "c_b": (44.0, -37.0)}
 # Supply taps, leaf-local: points on each leaf's met1 rails with no met2 to met4 above them.
 TAPS = {
     "core": {"vdd": [(30.0, 53.55)], "vss": [(30.0, 0.25)]},  # n-well ring top, ptap ring bottom
-    "mode": {"vdd": [(1.0, 17.225)], "vss": [(1.0, 0.625)]},  # its rails, at the left clear spots
-    "gain": {"vdd": [(1.0, 17.225)], "vss": [(1.0, 0.625)]},
+    "mode": {"vdd": [(1.0, 11.705)], "vss": [(1.0, 0.625)]},  # its rails, at the left clear spots
+    "gain": {"vdd": [(1.0, 11.705)], "vss": [(1.0, 0.625)]},
     "divider": {"vss": [(3.0, 0.25)]},  # ring bottom
     "bias": {"vdd": [(3.5, 40.815)], "vss": [(3.5, 1.125)]},
 }
@@ -84,7 +85,9 @@ def draw(layout):
     # receiver's across the gap, so it needs no strap of its own.
     mode_y = BOTTOM + TAPS["bias"]["vdd"][0][1] - TAPS["mode"]["vdd"][0][1]
     gain_y = BOTTOM + TAPS["bias"]["vss"][0][1] - TAPS["gain"]["vss"][0][1]
-    chop_y = mode_y - receiver.height()
+    # the ptap rails' edges sit inside the cell's box, so the mirrored cell overlaps by twice that
+    _, vss_rail = port_shape(mode, "vss")
+    chop_y = mode_y - receiver.height() + 2 * (vss_rail.bottom - receiver.bottom)
     if chop_y < gain_y + receiver.height():
         raise ValueError("the three receivers do not fit between the bias's rails")
     lower = max(bias.dbbox().height(), mode_y - BOTTOM + receiver.height())
@@ -111,13 +114,15 @@ def draw(layout):
         metal, box = port_shape(cell, name)
         return metal, at[key] * box
 
-    # chop's vdd rail joined to the gain receiver's across the gap, on met1 and n-well
+    # chop's vdd rail joined to the gain receiver's across the gap by two met1 straps, each narrow
+    # enough that the rails stay ordinary met1; the two n-wells joined if they stand too close
     gain_box, chop_box = at["gain"] * receiver, at["chop"] * receiver
     _, gain_vdd = leaf_port(mode, "vdd", "gain")
     _, chop_vdd = leaf_port(mode, "vdd", "chop")
-    left, right = gain_box.left + bhima_mode.WELL, chop_box.right - bhima_mode.WELL
-    rect(top, "met1", left, gain_vdd.bottom, right, chop_vdd.top)
-    rect(top, "nwell", gain_box.left, gain_box.top - 0.5, chop_box.right, chop_box.bottom + 0.5)
+    for x in (gain_box.left + 3.0, chop_box.right - 3.0):
+        rect(top, "met1", x - 0.5, gain_vdd.bottom, x + 0.5, chop_vdd.top)
+    if chop_box.bottom - gain_box.top < 1.3:
+        rect(top, "nwell", gain_box.left, gain_box.top - 0.5, chop_box.right, chop_box.bottom + 0.5)
 
     # CHANNEL TRACKS, MET3
     track_y = {name: BOTTOM + lower + 0.8 + i * PITCH for i, name in enumerate(CHANNEL)}
@@ -142,7 +147,7 @@ def draw(layout):
             metal, box = leaf_port(mode, port_name, key)
             y = box.top - RISER_FOOT if key == "gain" else box.bottom + RISER_FOOT
             foot = db.DPoint(box.center().x, y)
-            via_stack(top, foot.x, foot.y, metal, "met4", FOOT, FOOT)
+            via_stack(top, foot.x, foot.y, metal, "met4", FOOT, 0.7)
             vline(top, foot.x, foot.y, track_y[name], "met4", TRACK)
             via_stack(top, foot.x, track_y[name], "met3", "met4", TRACK, TRACK)
             reach[name].append(foot.x)

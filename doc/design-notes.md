@@ -504,3 +504,17 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     with CFB at 15.2 um the transistors took 1.01 us at ss_hot, and at 12.2 um (Cf 0.54 pF)
     they took 0.664 us and the model 0.7065 us (6.4%). Fix: CFB is 12.2 um. settle_err_pct is
     4.3-6.4% over the five corners, and the gain-4 rows, where CFB sits on vss, do not change.
+
+## Chopper
+
+56. **No room for a third receiver.** The chop pin needs a third bhima_mode, and the 20-device
+    pull-down filled the lower half of the 34.43 x 17.91 um receiver, so only two receivers
+    stacked in the 42 um column beside the bias. Fix: the stack is four l=16 NMOS in two rows and
+    everything above it moved down 5.52 um, so the receiver is 34.43 x 12.39 um (426 um2). When
+    the pin is held high, the stack's current now comes from the pin's driver: 0.97 uA at ff_hot
+    and 0.90 uA at tt (schematic, run folder), against 0.19 uA before. An open pin with 1 pF on
+    it still falls from vdd to the low state in 1.2-1.9 us at the five corners, and in 33-48 ns
+    with the receiver alone. The logic and every signal net's extracted capacitance are unchanged.
+    The mode_levels bench had a 1 ns step limit, which moved the gaps by up to 0.3 ns (2.40 ns
+    against 2.10 ns at a 0.02 ns step, old cell at ff_hot, schematic); it now runs at 0.2 ns,
+    within 0.02 ns of the fine run.
