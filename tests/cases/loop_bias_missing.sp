@@ -11,12 +11,15 @@ Vfast fsrc 0 {fast*vdd}
 Rfast fsrc fast 1k
 Vgain4 gsrc 0 0
 Rgain4 gsrc gain4 1k
+Vchop csrc 0 0
+Rchop csrc chop 1k
 Vin vs 0 dc 0.4
 Rs vs vin 10k
 * --- leaves as in bhima_buffer (instance names and ports kept); XCORE's output is vx here
 XMODE vdd 0 fast fm fm_b bhima_mode
 XGAIN vdd 0 gain4 g4 g4_b bhima_mode
-XCORE vdd 0 vin inn vx pbias fm fm_b g4 g4_b bhima_core
+XCHOP vdd 0 chop c c_b bhima_mode
+XCORE vdd 0 vin inn vx pbias fm fm_b g4 g4_b c c_b bhima_core
 XDIV  vout inn 0 g4 g4_b bhima_divider
 * --- Tian probe
 Vprobe vx vout dc 0 ac 1
