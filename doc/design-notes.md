@@ -518,3 +518,23 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     The mode_levels bench had a 1 ns step limit, which moved the gaps by up to 0.3 ns (2.40 ns
     against 2.10 ns at a 0.02 ns step, old cell at ff_hot, schematic); it now runs at 0.2 ns,
     within 0.02 ns of the fine run.
+
+57. **Chopper switches drawn: met2 spacing at the risers' turns.** The eight switches sit in two
+    groups of four in the core, the input group left of the mirror's ring and the output group
+    between the rings, each a mirror image about its centre line, so that XCA0/XCB1, XCA1/XCB0,
+    XCN0/XCN1 and XCO0/XCO1 see the same wiring. The first DRC run flagged m2.2 (KLayout, 4) and
+    met2.2 (Magic, 32) in both groups, where each strip's met2 riser turns to its trunk one above
+    the other: each turn was drawn as a 0.5 um track centred on its riser, 0.06 um from the next
+    riser at the strips' 0.44 um pitch. Fix: each turn ends at its own riser's outer edge, 0.18 um
+    from the next. On the extraction (Magic, C only) inn carries 48.1 fF with ga in state 0 and
+    48.2 fF with gb in state 1 (41.9 fF before the chopper), and o1 about 155 and 157 fF.
+
+58. **The third receiver's rails at the top.** The chop receiver stands mirrored between the gain
+    and mode receivers, so that it needs no met5 strap of its own: a strap of another net there
+    would stand closer than met5's spacing to its neighbours'. The first placement abutted the
+    cells' boxes, but the receiver's ptap rail sits 0.125 um inside its box, so the two vss rails
+    stood 0.25 um apart and LVS found the chop receiver's devices joined to vss only through the
+    substrate. Fix: the mirrored cell overlaps by twice that margin, so the two ptap rails abut.
+    Its vdd rail is joined to the gain receiver's across the 4.45 um gap by met1; one strap over
+    the whole common length made a region of wide met1 and broke met1.3a beside it, so two 1 um
+    straps are drawn instead.
