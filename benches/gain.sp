@@ -27,10 +27,8 @@ XDIV  vout inn 0 g4 g4_b bhima_divider
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
 * The KLU solver, because with the sparse solver the receivers' logic made Newton fail at every
-* point. Newton still fails at most points of the sweep on the extracted leaves, and the
-* gmin-stepping fallback twice landed on a false solution (49 mV off at one point), so each point
-* is solved by the pseudo-transient operating point alone.
-.options klu gminsteps=0 srcsteps=0 noopiter
+* point, and the gmin-stepping fallback once landed on a false solution.
+.options klu
 
 * 4kT/q AT THE RUN'S TEMPERATURE
 Bkt ut4 0 V = 4*1.380649e-23*(temper+273.15)/1.602176634e-19
@@ -39,6 +37,19 @@ Rkt ut4 0 1meg
 .control
 set num_threads=1
 dc Vin $&vlo $&vhi 0.005
+
+* FALSE POINTS
+* Newton still fails at most points on the extracted leaves, and its gmin-stepping fallback once
+* left a point 49 mV off the line. A point more than 20 mV off the line through mid-range at the
+* nominal gain is such a false solution (a 0.5% slope error moves the ends by 2 mV), so the sweep
+* is then solved again by the pseudo-transient operating point alone, which is slower but found
+* no false point.
+let stray = vecmax(abs(v(vout) - v(vout)[length(v(vout))/2] - gnom*(v(vs) - v(vs)[length(v(vs))/2])))
+if stray > 0.020
+  echo "note: a point of the sweep lies $&stray V off the line; solved again"
+  option gminsteps=0 srcsteps=0 noopiter
+  dc Vin $&vlo $&vhi 0.005
+end
 let x = v(vs)
 let y = v(vout)
 
@@ -51,12 +62,10 @@ if abs(mid - gnom*xmid) > 0.005*gnom
   let giveup = 1
   echo "note: vout $&mid V at vin $&xmid V: the amplifier does not follow"
 end
-* A point more than 20 mV off the line through mid-range at the nominal gain is a false solution,
-* not the circuit: a 0.5% slope error moves the ends by 2 mV.
 let stray = vecmax(abs(y - mid - gnom*(x - xmid)))
 if stray > 0.020
   let giveup = 1
-  echo "note: a point of the sweep lies $&stray V off the line: a false solution"
+  echo "note: a point of the sweep still lies $&stray V off the line"
 end
 
 * BEST-FIT SLOPE

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reading (findings DR-1 to DR-11)
 when the controller and the model were planned (cases 1 to 3). The first landed schematic was
 then reviewed by simulation (R-1 to R-5), and the plan for the layout, the model and the
 controller by reading (R-6 to R-10). The second landing was read again (R-11 to R-13), and so was
-the plan beyond the specification (R-14 to R-18). Each finding is a failing case worked through the design.
+the plan beyond the specification (R-14 to R-18), and the drawn macro, the gain of 4 and the
+chopper plan once more (R-19 to R-25). Each finding is a failing case worked through the design.
 The table gives its severity, the fix or the reason for none, the test or run that covers it,
 and where it stands.
 
@@ -260,7 +261,7 @@ Review of the second landing and of the plan beyond the specification
 
 R-14 belongs to the gain of 4, shown by ``signoff run signoff/bhima.toml`` of 2026-12-25 with
 all four leaves extracted and by the gain-4 settle rows on the whole macro. R-15 belongs to the
-chopped input stage, which is not built yet and stands in signoff/pending.
+chopped input stage and is shown by the run named in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -317,9 +318,13 @@ chopped input stage, which is not built yet and stands in signoff/pending.
    * - R-15
      - A chopper on the pair's drains alone leaves the mirror's offset.
      - high
-     - Planned: chop at the two branch nodes.
-     - The chopped-offset row, not written yet.
-     - open (chopper)
+     - Eight switches: the pair's gates swap between inp and inn, and the two branch nodes (each
+       a pair drain joined to its mirror half) swap between the mirror's gate line and o1, so
+       the pair's and the mirror's offsets both change sign and no switch carries DC current.
+     - Chopped-offset rows (sigma of the two states' mean, 30 samples, four offset corners, both
+       modes, both gains): 8.1-22.6 uV against 0.1 mV; state-1 gain, settling and phase margin
+       rows at every corner; the planted wrong-phase switch is caught by gain_chop_fast.
+     - shown
    * - R-16
      - The start-up bench's +-30% guard on the tt current refuses the constant-gm spread.
      - high
@@ -344,3 +349,77 @@ chopped input stage, which is not built yet and stands in signoff/pending.
      - The area row of bhima_buffer.toml, 24,951 um2; the divider's LVS, ratio and gain-mismatch
        rows after the fold.
      - shown
+
+Review of the drawn macro, the gain of 4 and the chopper plan
+--------------------------------------------------------------
+
+R-19 and R-20 come from re-running the landed design; R-21 to R-25 from a reading of the chopper
+and controller plan. The chopper's figures come from ``signoff run signoff/bhima.toml`` of
+2026-12-26 on the working tree with all four leaves extracted (SIGNOFF PASS), the whole macro's
+from ``signoff run signoff/bhima_buffer.toml`` of the same day. R-19, R-20, R-23 and R-24 belong to
+the model and the controller, which follow the chopper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R-19
+     - Cf was moved from 0.59 to 0.54 pF so that the model agrees, and the circuit settles worse
+       for it (0.669 us against 0.509 us at ss_cold in fast mode).
+     - medium
+     - Cf goes back to the circuit's best; the model gains the first stage's node.
+     - settle rows and model_settle at every corner, once the model is reworked.
+     - open (model)
+   * - R-20
+     - The acquire bench's count of acquisitions depends on the matrix solver.
+     - medium
+     - Clock and reset made inside the co-simulation; both solvers at every corner, once.
+     - The acquire bench under the controller for the gain and the chopper.
+     - open (controller)
+   * - R-21
+     - Averaging the two chop states leaves the systematic offset.
+     - medium
+     - The offset bench solves each sample in both states and prints their mean beside the
+       sigma. Three attempts on the CS's size (design notes, item 60) moved the spread over the
+       corners but not its width, so the goal stands in signoff/pending with its best figure.
+     - Rows offset_chop_mean_fast and _lp (printed, goal 0.1 mV): +0.005 to +0.193 mV fast,
+       +0.095 to +0.317 mV low power at gain 2; +0.015 to +0.346 mV at gain 4.
+     - shown, goal missed
+   * - R-22
+     - The third receiver does not fit in the 25,000 um2 gate.
+     - medium
+     - The receiver is redrawn at 34.43 x 12.39 um with a pull-down of four l=16 NMOS (about
+       1 uA from a driver holding the pin high); the chop receiver stands mirrored between the
+       gain and mode receivers and shares their rails, c and c_b run on two more channel tracks.
+     - bhima_mode.toml at every corner (levels, break-before-make gaps); the area row of
+       bhima_buffer.toml, 24,764 um2; DRC and LVS of the whole macro.
+     - shown
+   * - R-23
+     - The controller cannot flip chop after each conversion, since it sees no end of
+       conversion.
+     - medium
+     - The flip becomes a request from the SAR (chop_req), handled like a mode change.
+     - ctrl_bench cases and a planted logic fault, with the controller for the chopper.
+     - open (controller)
+   * - R-24
+     - A model that flips its offset with chop flips the systematic part too.
+     - medium
+     - Two offset terms in the model, one that ignores chop and one that follows it.
+     - The model bench in both states, with the model for the chopper.
+     - open (model)
+   * - R-25
+     - On the nominal circuit the chopper's function and the flip's recovery are invisible.
+     - medium
+     - The chopped-offset rows and the flip's kick and recovery run on fixed-seed mismatch
+       samples; the flip bench gives no figure unless the settled step equals -G times the same
+       draw's change of offset (from two operating points) within 10% or 0.2 mV.
+     - chop_flip rows (10 samples at tt, both modes, both gains): kick 1.06-8.11 mV, recovery to
+       0.4 mV 0.01-1.77 us. The pair rows under the controller come with the controller.
+     - shown in part
+

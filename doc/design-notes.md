@@ -538,3 +538,54 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     Its vdd rail is joined to the gain receiver's across the 4.45 um gap by met1; one strap over
     the whole common length made a region of wide met1 and broke met1.3a beside it, so two 1 um
     straps are drawn instead.
+
+59. **A false point in the gain sweep, again.** In the first full run with the chopper, the gain
+    pin open at ff_hot in fast mode read a slope of 2.0062 with an INL of 48.8 mV: at vin =
+    0.555 V vout stood at 1.160 V instead of 1.110 V, with every receiver at its rails and inn at
+    vin, so the divider's tap did not hold its own ratio there. The sweep took gmin stepping at
+    64 of its 81 points, and at 57 of them even with the three receivers replaced by sources, so
+    the cause is Newton on the extracted leaves, not the new receiver (item 54's KLU no longer
+    suffices). Fix: the gain bench solves each point by the pseudo-transient operating point alone
+    (gminsteps=0, srcsteps=0, noopiter), which gave 1.99913 and 1.5 uV of INL at that point in 33 s
+    against 20 s, and it prints no figure when any point lies 20 mV off the line through
+    mid-range. The offset bench keeps gmin stepping: the pseudo-transient path gave the same
+    offsets to 8 nV on a sample at ff_hot but took 21 s instead of 3.8 s, and its rows take 480
+    runs. The loop bench's single operating point is held by its 10 mV check on vout.
+
+60. **The chopped offset's systematic part: three attempts.** In both chop states inp drives the
+    branch that feeds o1, so the systematic offset (o1 against the mirror's gate line, over the
+    first stage's gain) keeps its sign and stays in the average. On the extracted leaves (full run
+    of bhima.toml, 30 samples) the chopped mean is +0.005 to +0.193 mV in fast mode and +0.095 to
+    +0.317 mV in low power at gain 2 (+0.015 to +0.346 mV at gain 4), against a goal of 0.1 mV
+    either way; ss_cold is lowest and ff_hot highest, and low power sits 0.07-0.12 mV above fast
+    mode at every corner, because the divider takes 2 uA of the second stage's 9 uA there and only
+    2 of 60 uA in fast mode. The nominal offset on the schematic agrees with the extracted mean
+    within 0.01 mV, so the attempts were run on the schematic (run folder, nominal, four offset
+    corners, both modes, gain 2):
+
+    | Attempt | Fast mode (mV) | Low power (mV) | Range |
+    |---|---|---|---|
+    | as built, CS 10 x W/L 60 at l=1 | +0.004 to +0.195 | +0.083 to +0.319 | 0.315 |
+    | 1: CS 11 instances | +0.060 to +0.272 | +0.140 to +0.393 | 0.333 |
+    | 2: CS at the mirror's length, 10 x w=180 l=3 | +0.573 to +0.773 | +0.727 to +0.865 | 0.292 |
+    | 3: CS 8 instances, centred | -0.128 to +0.013 | -0.051 to +0.144 | 0.272 |
+
+    The CS size moves the whole spread (about +0.065 mV an instance) but not its width, and a CS at
+    the mirror's length narrows it by only 0.02 mV, so the spread comes from the first stage's gain
+    and the divider's share of the second stage's current over the corners, not from the two
+    lengths' thresholds. No size of the CS alone puts both modes inside 0.1 mV at every corner,
+    and attempt 3 costs the gain-4 headroom at fs_hot (87.7 and 65.4 mV against 95.9 and 70.1 mV
+    as built). The CS stays as built and the goal stands in signoff/pending with its best figure.
+
+61. **What the chopper leaves.** On the extracted leaves (the same run), the chopped offset's sigma
+    over 30 samples is 8.1-9.4 uV in fast mode and 16.2-22.3 uV in low power at the four offset
+    corners, against 1.02-1.07 mV in either state alone, so the pair's and the mirror's random
+    offsets cancel to 1-2% in the average. What is left is the second stage's own offset over
+    the first stage's gain (the CS's 600 um2 at 5.5 mV um gives about 0.22 mV before that
+    division) and the part of the pair's and mirror's offsets that moves the operating point
+    differently in the two states; this run does not separate them. The
+    switches carry no DC current, so their resistance and charge leave no DC offset: their charge
+    shows only in the flip (0.41 mV of kick at vout on the nominal schematic at tt, back in the
+    0.4 mV band within 8 ns), and their junction leakage at 85 C does not show, since ff_hot's
+    sigma is no larger than ss_cold's. The systematic part (item 60) is 10 to 40 times the random
+    part left.
