@@ -8,26 +8,36 @@ stage) closed by a res_high_po divider. One mode pin, `fast`, scales the bias cu
 and the Miller compensation (Cc 3.0 pF / 5.5 pF, with the nulling resistor) together, so bandwidth
 and slew rate follow the current: fast mode for 1 us acquisitions, low-power mode for 8 us ones.
 A second pin, `gain4`, moves the pair's inverting gate from the divider's middle to its tap at 1/4
-and takes half of the fast-mode Miller capacitance out of the loop.
+and takes half of the fast-mode Miller capacitance out of the loop. A third, `chop`, swaps the
+input pair's two sides at their gates and at their branch nodes, so that the pair's and the
+mirror's offsets change sign while the gain does not: the SAR averages one sample taken in each
+state, and the average's offset sigma is some 20 uV instead of 1 mV.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices (cells/), simulated in
 ngspice. The op-amp core, the divider, the mode receiver and the bias are each drawn by one
-klayout.db script (layout/), and a placement script joins them, with a second mode receiver for
-the gain pin, into one macro, bhima_buffer (170.5 x 142.5 um), which is extracted whole with Magic
-and has a LEF abstract. The mode controller is synthesisable SystemVerilog (rtl/); it does not
-drive gain4 yet.
+klayout.db script (layout/), and a placement script joins them, with two more mode receivers for
+the gain and chop pins, into one macro, bhima_buffer (170.5 x 145.3 um), which is extracted whole
+with Magic and has a LEF abstract. The mode controller is synthesisable SystemVerilog (rtl/); it
+does not drive gain4 or chop yet.
 
 ```
    fast  ──► bhima_mode (Schmitt, pull-down, break-before-make) ── fm, fm_b ──┬─────────────┐
    gain4 ──► bhima_mode (second instance) ── g4, g4_b ──────────────┬─────────│──────┐      │
-                                                                    │         ▼      ▼      ▼
+   chop  ──► bhima_mode (third instance) ── c, c_b ─────────────────│─────┐   │      │      │
+                                                                    │     ▼   ▼      ▼      ▼
    vdd ──► bhima_bias (constant-gm beta multiplier + start-up, mode-switched mirror) ── pbias ──► bhima_core ── vout ──► SAR: switch + 2 pF
-                                                 vin ──► inp ──────────────────►  (2 stages,    │
-                                                                    │ inn ──► inn  Cc, Rz)      │
-                                                                    ▼                           │
+                                                 vin ──► inp ──────────────────►  (chopper,     │
+                                                                    │ inn ──► inn  2 stages,    │
+                                                                    ▼              Cc, Rz)      │
    bhima_divider:  vout ── 4 units ── fb ── 2 units ── ne ── 2 units ── vss      (units 50k) ◄──┘
                    inn ── fb (gain 2, g4_b) or ne (gain 4, g4), break before make
                    CFA + CFB across the upper 4 units at gain 2; CFA across the upper 6 at gain 4
+
+   chopper in bhima_core:   state 0 (chop low)            state 1 (chop high)
+     pair side A gates      inn                           inp
+     pair side B gates      inp                           inn
+     mirror's gate line     side A's branch (diode)       side B's branch
+     o1 (CS gate, Cc)       side B's branch               side A's branch
 ```
 
 ## Results
@@ -84,12 +94,19 @@ specification's ranges allow is reported in "bhima-buffer: corner-closing run".
 | vin | met4 | bottom | sensor channel, 0.2 to 0.6 V |
 | fast | met4 | bottom | mode pin: high for fast mode, low or open for low power |
 | gain4 | met4 | bottom | gain pin: high for gain 4 (vin 0.1 to 0.3 V), low or open for gain 2; changed only between acquisitions |
+| chop | met4 | bottom | chop state: high for state 1, low or open for state 0; changed only between acquisitions |
 | vout | met4 | right | 2 vin or 4 vin into the SAR's 2 pF |
 
-The divider stands at the left, next to the core's inverting input; the bias and the two
-receivers (gain below, mode above) sit under the core, below a channel of met3 tracks for pbias,
-fm, fm_b, g4 and g4_b, the last two running on to the divider's tap switches. vdd and vss
-reach every leaf's rails through met5 straps from two met4 spines at the left edge. `make layout`
+Each of fast, gain4 and chop is held low by a pull-down of four long NMOS in its receiver, so a
+driver that holds the pin high supplies about 1 uA (0.97 uA at 1.9 V, ff, 85 C; 0.90 uA at tt,
+schematic); an open pin with 1 pF on it falls to the low state within 2 us.
+
+The divider stands at the left, next to the core's inverting input; the bias and the three
+receivers (gain at the bottom, chop mirrored in the middle, mode at the top) sit under the core,
+below a channel of met3 tracks for pbias, fm, fm_b, g4, g4_b, c and c_b, with g4 and g4_b
+running on to the divider's tap switches. The chop receiver shares its rails with its two
+neighbours. vdd and vss reach every leaf's rails through met5 straps from two met4 spines at the
+left edge. `make layout`
 writes build/gds/bhima_buffer.gds and build/lef/bhima_buffer.lef (Magic, every other shape as an
 obstruction); neither is committed.
 
@@ -127,8 +144,9 @@ longest run at about 6 minutes a corner, and the corners run side by side.
 - cells/: one block a file: bhima_mode, bhima_bias, bhima_input_stage, bhima_second_stage,
   bhima_core (the two stages), bhima_divider, and the analog top bhima_buffer.
 - benches/: plain ngspice decks, one per figure family (gain, settle, loop, supply, offset,
-  startup, acquire, gain_change, and core_follower, divider_ratio, bias_current and mode_levels
-  for the drawn blocks alone), each taking the gain pin as the parameter gain4;
+  startup, acquire, gain_change, chop_flip, and core_follower, divider_ratio, bias_current and
+  mode_levels for the drawn blocks alone), each taking the gain and chop pins as the parameters
+  gain4 and chop;
   benches/meas/ holds their measurements, included in the decks.
 - layout/: one klayout.db script a drawn block (bhima_core.py, bhima_divider.py, bhima_bias.py,
   bhima_mode.py) and the macro's placement (bhima_buffer.py), drawing from the kit's layers with

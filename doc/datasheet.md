@@ -8,19 +8,26 @@ res_high_po units with lead capacitors. One mode pin scales the bias current by 
 compensation by 1.8 together, so bandwidth and slew rate follow the current. Fast mode serves 1 us
 acquisitions and low-power mode 8 us ones. A gain pin moves the pair's inverting gate from the
 divider's middle to its tap at 1/4, moves one lead capacitor with it, and takes half of the
-fast-mode Miller capacitance out of the loop. A small controller (bhima_ctrl) drives the mode pin
-and tells the SAR when the output may be sampled; it does not drive the gain pin yet.
+fast-mode Miller capacitance out of the loop. A chop pin swaps the input pair's two sides at
+their gates and at their branch nodes, so the pair's and the mirror's offsets change sign at the
+output while the gain does not; a SAR that averages one sample of each state sees an offset sigma
+of 8 to 23 uV instead of about 1 mV. A small controller (bhima_ctrl) drives the mode pin and tells
+the SAR when the output may be sampled; it does not drive the gain and chop pins yet.
 
 ## Sources of the figures
 
 Every figure below names its source and the run that made it.
 
 - *Extracted*: all four leaves (mode receiver, bias, op-amp core and divider) simulated from their
-  drawn layouts (Magic, C only). Unless stated otherwise this is `signoff run
-  signoff/bhima.toml` in CI on a clean clone of 2026-12-25 over the five corners below, which
-  ended in SIGNOFF PASS.
+  drawn layouts (Magic, C only). The specification rows, the gain-4 rows and the chopper's rows
+  come from `signoff run signoff/bhima.toml` of 2026-12-26 on the circuit with the chopper, over
+  the five corners below, which ended in SIGNOFF PASS, and the gain rows from `signoff sim
+  signoff/bhima.toml gain` at each corner after the gain bench's change of that day (design
+  notes, item 59). The integrator figures, the bias section and the curves still come from the
+  CI run on a clean clone of 2026-12-25, before the chopper's switches were added; each table
+  says which.
 - *Extracted macro*: the whole buffer extracted as one from its top-level GDS, with the wiring
-  between the leaves (`signoff run signoff/bhima_buffer.toml` of 2026-12-25, SIGNOFF PASS).
+  between the leaves (`signoff run signoff/bhima_buffer.toml` of 2026-12-26, SIGNOFF PASS).
 - *Schematic*: every block on its schematic.
 - *Model*: the real-number SystemVerilog model in Verilator, with its parameters measured at the
   same corner.
@@ -47,6 +54,11 @@ notes "bhima-buffer: corner-closing run".
 | vout | output | met4, right edge | 2 vin (4 vin at gain 4) into the SAR's 2 pF |
 | fast | input | met4, bottom edge | mode: high for fast mode, low or open for low power |
 | gain4 | input | met4, bottom edge | gain: high for 4, low or open for 2; changed only between acquisitions |
+| chop | input | met4, bottom edge | chop state: high for state 1, low or open for state 0; changed only between acquisitions |
+
+fast, gain4 and chop each take about 1 uA from a driver that holds them high (0.97 uA at 1.9 V,
+ff, 85 C and 0.90 uA at tt, schematic), the current of the receiver's pull-down, and nothing when
+low. The supply rows count only the current from vdd.
 
 The controller's pins (clk, rst_n, fast_req, fast, ready) are in the controller section.
 
@@ -202,43 +214,47 @@ and 0.30 uA.
 
 ## Mode receiver
 
-bhima_mode turns the mode pin into fm and fm_b. The pin enters a Schmitt trigger, and a stack of
-20 long NMOS (w = 0.42 um, l = 16 um each) pulls it down, so an open pin selects low power. Each
-output comes from a NOR that is blocked by the other output through a sense inverter and a slow
-long-L pull-down, so the outputs break before they make. The receiver is drawn and signed off
-alone by `signoff run signoff/bhima_mode.toml` (SIGNOFF PASS, Magic and KLayout DRC, netgen LVS),
-whose bench drives the pin through 1 kOhm with 2 ns edges into the gates that fm and fm_b drive in
-the buffer.
+bhima_mode turns a pin into a complementary pair of switch lines: the mode pin into fm and fm_b,
+and in two more instances the gain pin into g4 and g4_b and the chop pin into c and c_b. The pin
+enters a Schmitt trigger, and a stack of four long NMOS (w = 0.42 um, l = 16 um each) pulls it
+down, so an open pin gives the low state. Each output comes from a NOR that is blocked by the
+other output through a sense inverter and a slow long-L pull-down, so the outputs break before
+they make. The receiver is drawn and signed off alone by `signoff run signoff/bhima_mode.toml`
+(Magic and KLayout DRC, netgen LVS; SIGNOFF PASS on 2026-12-26), whose bench drives the pin
+through 1 kOhm with 2 ns edges into the gates that fm and fm_b drive in the buffer, with a 0.2 ns
+step limit.
 
 | Row | Limit | Worst over the five corners | Range | Source |
 |---|---|---|---|---|
-| fm at vdd and fm_b at 0, fast mode | 5 mV | 0.15 mV (ff_hot) | 0.02-0.15 mV | extracted |
-| fm at 0 and fm_b at vdd, low power | 5 mV | 0.28 mV (ff_hot) | 0.07-0.28 mV | extracted |
-| Break-before-make gap at vdd/2, change to fast | 1 ns | 3.30 ns (ff_hot) | 3.30-5.70 ns | extracted |
-| Break-before-make gap at vdd/2, change to low power | 1 ns | 2.98 ns (ff_hot) | 2.98-5.33 ns | extracted |
+| fm at vdd and fm_b at 0, fast mode | 5 mV | 0.069 mV (ff_hot) | 0.001-0.069 mV | extracted |
+| fm at 0 and fm_b at vdd, low power | 5 mV | 0.068 mV (ff_hot) | 0.006-0.068 mV | extracted |
+| Break-before-make gap at vdd/2, change to fast | 1 ns | 3.39 ns (ff_hot) | 3.39-5.51 ns | extracted |
+| Break-before-make gap at vdd/2, change to low power | 1 ns | 3.02 ns (ff_hot) | 3.02-4.98 ns | extracted |
 
-The receiver is drawn in 34.43 x 17.91 um, so two of them stack in the 42 um strip beside the
-bias. The pull-down stack fills the lower half; above it are the two long-L delay NMOS, a ptap
-strip, the N band, a channel of four met2 tracks and the P band. Each column's gate is one poly
-stem from its PMOS to its NMOS, and the cell uses no metal above met2, so met4 can pass over it.
-Its wiring is 84 fF against 128 fF in the first drawing, which shortens the dead time set by the
-long-L pull-downs (2.98 ns at worst, 4.06 ns before).
+The receiver is drawn in 34.43 x 12.39 um, so three of them stack in the 42 um strip beside the
+bias. The pull-down stack takes two rows at the bottom; above it are the two long-L delay NMOS, a
+ptap strip, the N band, a channel of four met2 tracks and the P band. Each column's gate is one
+poly stem from its PMOS to its NMOS, and the cell uses no metal above met2, so met4 can pass over
+it. An open pin with 1 pF on it falls from vdd to the low state in 1.2 to 1.9 us over the five
+corners (33 to 48 ns with the receiver alone), on the schematic.
 
 The ports are placed for the macro, in the cell's own coordinates (origin at its lower left):
 
 | Port | Layer | Place |
 |---|---|---|
-| vdd | met1 | rail along the top, x 0.18-34.25, y 16.73-17.73; no met2 over x 0.5-1.5 |
+| vdd | met1 | rail along the top, x 0.18-34.25, y 11.21-12.21; no met2 over x 0.5-1.5 |
 | vss | met1 | rail along the bottom, x 0.18-34.25, y 0.13-1.13; no met2 over x 0.5-1.5 |
-| fast | met2 | 0.3 um wire on the left edge, x 0-0.3, y 7.65-12.48 |
+| fast | met2 | 0.3 um wire on the left edge, x 0-0.3, y 2.23-6.96 |
 | fm | met2 | 0.3 um wire to the top edge, x 19.12-19.42 |
 | fm_b | met2 | 0.3 um wire to the top edge, x 28.12-28.42 |
 
-In the whole buffer (all leaves extracted) the supply current at tt is 86.6 uA in fast mode and
-14.4 uA in low power. With the pin held at vdd/2 the receiver comes up in one defined mode and
-holds it through its hysteresis: in the supply bench at tt it is low power, drawing 17.0 uA, and
-in the loop bench it is fast mode at tt and ff_hot and low power at the other corners. The phase
-margin is 75.1 deg or more with the pin at vdd/2 and 81.0 deg or more with it open.
+In the whole buffer (all leaves extracted, `signoff run signoff/bhima.toml` of 2026-12-26) the
+supply current at tt is 86.5 uA in fast mode and 14.4 uA in low power. A pin held at vdd/2 comes
+up in one defined state and holds it through the hysteresis: the mode pin gives fast mode in the
+supply bench at tt (86.7 uA), the gain pin gain 4 in fast mode (86.1 uA), and the chop pin draws
+86.7 uA in fast mode and 14.5 uA in low power. The phase margin is 67.3 deg or more with the mode
+pin at vdd/2, 62.0 deg or more with the gain pin there, 67.3 deg or more with the chop pin there,
+and 77.3 deg or more with the mode pin open.
 
 ## The macro
 
