@@ -27,8 +27,11 @@ XDIV  vout inn 0 g4 g4_b bhima_divider
 XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ SAR sampling capacitor, 2 pF
 
 * The KLU solver, because with the sparse solver the receivers' logic made Newton fail at every
-* point, and the gmin-stepping fallback once landed on a false solution.
-.options klu
+* point, and the gmin-stepping fallback once landed on a false solution. reltol 1e-5, because
+* with the default 1e-3 a point solved by gmin stepping may stop up to 1 mV from the true one at
+* vout: it gave 0.62 mV of integral nonlinearity at ss_cold, gain 4, chop state 1, against 0.014
+* mV in state 0, and 0.014 mV once solved to 1e-5 (design notes, item 62).
+.options klu reltol=1e-5
 
 * 4kT/q AT THE RUN'S TEMPERATURE
 Bkt ut4 0 V = 4*1.380649e-23*(temper+273.15)/1.602176634e-19

@@ -419,7 +419,8 @@ the model and the controller, which follow the chopper.
      - The chopped-offset rows and the flip's kick and recovery run on fixed-seed mismatch
        samples; the flip bench gives no figure unless the settled step equals -G times the same
        draw's change of offset (from two operating points) within 10% or 0.2 mV.
-     - chop_flip rows (10 samples at tt, both modes, both gains): kick 1.06-8.11 mV, recovery to
-       0.4 mV 0.01-1.77 us. The pair rows under the controller come with the controller.
+     - chop_flip rows (14 samples at tt, both modes, both gains; the 14th is the largest offset
+       draw of the 30, 3.10 mV in state 0): largest excursion 1.1-25.7 mV, recovery to 0.4 mV
+       0.01-2.13 us. The pair rows under the controller come with the controller.
      - shown in part
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Datasheet curves from the run folders of `signoff run signoff/bhima.toml` (build/signoff/bhima):
-# settling and loop response at tt in both modes, and the offset samples at every corner.
+# settling and loop response at tt in both modes, the offset samples at every corner, and each
+# sample's chopped offset (the mean of its two chop states) against its state-0 offset.
 # Usage: plot_curves.py RUN_FOLDER OUTPUT_FOLDER
 import glob
 import os
@@ -86,6 +87,32 @@ def offsets(run, out):
     figure.savefig(os.path.join(out, "offset_histogram.png"), dpi=90)
 
 
+def chopped(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, fast in zip(axes, (1, 0)):
+        corners = sorted({re.sub(r"_fast_.*", "", os.path.basename(path))
+                          for path in glob.glob(os.path.join(run, "spec", "offset", f"*_fast_{fast}_sample_*"))})
+        if not corners:
+            raise ValueError(f"no offset samples in {run} for fast = {fast}")
+        for corner in corners:
+            state0, chop = [], []
+            for log in glob.glob(os.path.join(run, "spec", "offset", f"{corner}_fast_{fast}_sample_*", "run.log")):
+                text = open(log).read()
+                first = re.search(r"^vos_mv = (\S+)", text, re.M)
+                mean = re.search(r"^vos_chop_mv = (\S+)", text, re.M)
+                if not (first and mean):
+                    raise ValueError(f"{log}: no vos_mv or vos_chop_mv")
+                state0.append(float(first[1]))
+                chop.append(1000 * float(mean[1]))
+            axis.plot(state0, chop, ".", label=f"{corner}: mean {np.mean(chop):+.0f} uV, sigma {np.std(chop, ddof=1):.0f} uV")
+        axis.set_title(f"{MODES[fast]} mode, gain 2")
+        axis.set_xlabel("state-0 input offset (mV)")
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("chopped input offset (uV)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "chop_offset.png"), dpi=90)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_curves.py RUN_FOLDER OUTPUT_FOLDER")
@@ -93,6 +120,7 @@ def main():
     settling(run, out)
     loop(run, out)
     offsets(run, out)
+    chopped(run, out)
 
 
 if __name__ == "__main__":

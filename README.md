@@ -42,48 +42,58 @@ does not drive gain4 or chop yet.
 
 ## Results
 
-From `signoff run signoff/bhima.toml` in CI on a clean clone of 2026-12-25, which ended in SIGNOFF
-PASS, with all four
-leaves (mode receiver, bias, core and divider) simulated from their extracted layouts (Magic,
-C only). Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot (1.7 V, 85 C), ff_hot
-(1.9 V, 85 C) and fs_hot (1.7 V, 85 C). The worst case over the corners is given unless a corner
-is named.
+From `signoff run signoff/bhima.toml` of 2026-12-26 on the circuit with the chopper, which ended
+in SIGNOFF PASS, with all four leaves (mode receiver, bias, core and divider) simulated from their
+extracted layouts (Magic, C only); the gain figures from the gain bench re-run at each corner the
+same day (design notes, item 62), and the whole macro's from `signoff run
+signoff/bhima_buffer.toml` of that day. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C), ss_hot
+(1.7 V, 85 C), ff_hot (1.9 V, 85 C) and fs_hot (1.7 V, 85 C). The worst case over the corners is
+given unless a corner is named; rows are in chop state 0 unless they say otherwise.
 
 | Row | Limit | Fast mode | Low-power mode | Source |
 |---|---|---|---|---|
 | Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99..2.01 | 1.9990 (ss_cold) | 1.9978 (ss_cold) | extracted leaves |
-| Same, mean +- 3 sigma of 30 mismatch samples, tt (project row) | 1.99..2.01 | 1.9967..2.0014 | 1.9957..2.0004 | extracted leaves |
-| Settling 0.6 -> 1.0 V to 0.1% into 2 pF | <= 1 us / <= 8 us | 0.669 us (ss_cold) | 3.678 us (ss_cold) | extracted leaves |
-| Same, on the whole macro extracted as one (bhima_buffer.toml) | <= 1 us / <= 8 us | 0.666 us (ss_cold) | 3.672 us (ss_cold) | extracted macro |
-| Phase margin of the gain-2 loop | >= 55 deg | 68.5 deg (ff_hot) | 77.6 deg (ff_hot) | extracted leaves |
-| Phase margin at vin = 0.2 and 0.6 V (project row) | >= 55 deg | 67.8 deg (ff_hot, 0.6 V) | 76.4 deg (ff_hot, 0.6 V) | extracted leaves |
+| Same, mean +- 3 sigma of 30 mismatch samples, tt (project row) | 1.99..2.01 | 1.9967..2.0014 | 1.9958..2.0002 | extracted leaves |
+| Settling 0.6 -> 1.0 V to 0.1% into 2 pF | <= 1 us / <= 8 us | 0.678 us (ss_cold) | 3.656 us (ss_cold) | extracted leaves |
+| Same, on the whole macro extracted as one (bhima_buffer.toml) | <= 1 us / <= 8 us | 0.675 us (ss_cold) | 3.645 us (ss_cold) | extracted macro |
+| Phase margin of the gain-2 loop | >= 55 deg | 67.3 deg (ff_hot) | 77.3 deg (ff_hot) | extracted leaves |
+| Phase margin at vin = 0.2 and 0.6 V (project row) | >= 55 deg | 66.4 deg (ff_hot, 0.6 V) | 76.0 deg (ff_hot, 0.6 V) | extracted leaves |
 | Loop gain at vin = 0.2 and 0.6 V (project row) | >= 46 dB | 60.5 dB (fs_hot, 0.2 V) | 57.2 dB (ss_cold, 0.6 V) | extracted leaves |
-| Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row) | >= 50 mV | 179.5 mV (fs_hot) | 154.3 mV (fs_hot) | extracted leaves |
+| Input pair headroom at vin = 0.2 V, Vsd - 4kT/q (project row) | >= 50 mV | 179.5 mV (fs_hot) | 154.2 mV (fs_hot) | extracted leaves |
 | Supply current, typical | <= 140 uA / <= 25 uA | 86.5 uA | 14.4 uA (stretch 15 met) | extracted leaves |
-| Input offset sigma, 30 fixed-seed samples, tt and the three extreme corners | <= 1.5 mV | 1.049-1.096 mV | 1.016-1.043 mV (stretch 1.0 missed) | extracted leaves |
-| Gain 4 (project rows): slope over 0.1-0.3 V; 3 sigma at tt | 3.98..4.02 | 3.9958 (ss_cold); 3.9891..4.0025 | 3.9908 (ss_cold); 3.9851..3.9982 | extracted leaves |
-| Gain 4: settling, leaves / whole macro | <= 1 us / <= 8 us | 0.623 us (fs_hot) / 0.662 us (ss_hot) | 4.84 us (ss_cold) / 4.84 us | extracted |
-| Gain 4: phase margin at 0.1-0.3 V; loop gain at 0.1 and 0.3 V | >= 55 deg; >= 46 dB | 62.8 deg (ff_hot); 47.7 dB (fs_hot) | 80.4 deg; 48.3 dB (fs_hot) | extracted leaves |
+| Input offset sigma, 30 fixed-seed samples, tt and the three extreme corners | <= 1.5 mV | 1.039-1.071 mV | 1.017-1.039 mV (stretch 1.0 missed) | extracted leaves |
+| Gain 4 (project rows): slope over 0.1-0.3 V; 3 sigma at tt | 3.98..4.02 | 3.9958 (ss_cold); 3.9874..4.0041 | 3.9908 (ss_cold); 3.9837..3.9992 | extracted leaves |
+| Gain 4: settling, leaves / whole macro | <= 1 us / <= 8 us | 0.629 us (fs_hot) / 0.686 us (ss_hot) | 4.830 us (ss_cold) / 4.827 us | extracted |
+| Gain 4: phase margin at 0.1-0.3 V; loop gain at 0.1 and 0.3 V | >= 55 deg; >= 46 dB | 61.7 deg (ff_hot); 47.7 dB (fs_hot) | 80.2 deg; 48.3 dB (fs_hot) | extracted leaves |
 | Gain 4: pair headroom at vin = 0.1 V | >= 50 mV | 95.9 mV (fs_hot) | 70.1 mV (fs_hot) | extracted leaves |
-| Gain 4: supply at tt; gain4 open and at vdd/2 | <= 140 / <= 25 uA; as at gain 2 | 86.8 uA; open 1.9991, vdd/2 86.1 uA and 63.0 deg | 14.4 uA; open 1.9978 | extracted leaves |
-| Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 80.3-85.7 us | 80.1-85.0 us | extracted leaves |
-| Bias start-up from 1 us and 1 ms ramps (project rows) | <= 101 us / <= 1100 us | 3.2-3.9 us and 845-894 us, both modes | | extracted leaves |
+| Gain 4: supply at tt; gain4 open and at vdd/2 | <= 140 / <= 25 uA; as at gain 2 | 86.8 uA; open 1.9990 (ss_cold), vdd/2 86.1 uA and 62.0 deg | 14.4 uA; open 1.9978 (ss_cold) | extracted leaves |
+| Chopped offset (mean of the two states), sigma of 30 samples, both gains (project rows) | <= 0.1 mV | 8.2-9.6 uV | 16.4-22.6 uV | extracted leaves |
+| Chopped offset, mean of 30 samples (goal) | -0.1..0.1 mV | +0.005 to +0.223 mV (missed at ss_hot and ff_hot) | +0.095 to +0.346 mV (missed) | extracted leaves |
+| Chop state 1: gain at 2 and 4 | 1.99..2.01; 3.98..4.02 | 1.9990 (ss_cold); 3.9958 (ss_cold) | 1.9978 (ss_cold); 3.9908 (ss_cold) | extracted leaves |
+| Chop state 1: settling at gain 2 and 4, leaves / whole macro | <= 1 us / <= 8 us | 0.678 / 0.675 us; 0.629 / 0.687 us | 3.655 / 3.650 us; 4.835 / 4.827 us | extracted |
+| Chop state 1: phase margin at vin = 0.2, 0.4 and 0.6 V | >= 55 deg | 66.4 deg (ff_hot, 0.6 V) | 76.0 deg (ff_hot, 0.6 V) | extracted leaves |
+| Chop pin open against state 0, each of 120 samples; chop at vdd/2: supply at tt, phase margin | <= 10 uV; <= 140 / <= 25 uA, >= 55 deg | 0 uV; 86.7 uA, 67.3 deg | 0 uV; 14.5 uA, 77.3 deg | extracted leaves |
+| Chop flip at mid-range, 14 samples at tt: largest excursion of vout and recovery to 0.4 mV (printed) | | 1.3-25.7 mV, 0.06-0.20 us | 1.1-25.0 mV, 0.01-2.13 us | extracted leaves |
+| Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 80.2-85.5 us | 80.2-83.2 us | extracted leaves |
+| Bias start-up from 1 us and 1 ms ramps (project rows) | <= 101 us / <= 1100 us | 3.1-3.9 us and 845-894 us, both modes | | extracted leaves |
 | Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.78 mV at tt, 0.98 mV at worst (ff_hot); 16 samples kept and 3 repeated at every corner | | extracted leaves, controller RTL in d_cosim |
-| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 37.2-43.6 mV, 1.04-1.32 us | to low power: 19.0-32.7 mV, 2.17-5.15 us | extracted leaves |
-| Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: the receiver settles in low power, 17.0 uA, >= 75.1 deg | open: low power, 14.4 uA, >= 81.0 deg | extracted leaves |
-| Area | 25,000 um2 for the macro | macro 24,286 um2; core 11,823, divider 4,960 | bias 3,608, mode receiver 616 (two) | layout |
+| Mode change: largest excursion of vout and recovery to 0.4 mV (printed) | | to fast: 36.6-44.0 mV, 1.04-1.32 us | to low power: 19.1-33.8 mV, 2.16-5.16 us | extracted leaves |
+| Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: the receiver settles in fast mode, 86.7 uA, >= 67.3 deg | open: low power, 14.4 uA, >= 77.3 deg | extracted leaves |
+| Area | 25,000 um2 for the macro | macro 24,764 um2; core 11,823, divider 4,960 | bias 3,608, mode receiver 427 (three) | layout |
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |
 | Mode controller reset test: unknown outputs | 0 | 0 on the RTL and on the gate-level netlist | | RTL, netlist |
 | Mode controller through the stock flow: routing violations | 0 | 0 | | stock flow |
 | Mode controller: worst setup and hold slack over the slow and fast corners, 5% derate, 10 MHz | >= 0 ns | setup 77.620 ns (slow), hold 0.123 ns (fast) | | stock flow |
-| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 4.3% (ss_cold) to 6.4% (ss_hot); the 5% goal is missed at four corners | | model fitted on the extracted leaves |
+| Model's 0.1% settling time against the transistors' (model bench) | <= 15% | 7.5% (ss_cold) to 10.8% (fs_hot); the 5% goal is missed at every corner | | model fitted on the extracted leaves |
 
 Each drawn leaf has its own configuration (signoff/bhima_core.toml, bhima_divider.toml,
 bhima_bias.toml, bhima_mode.toml), which runs DRC (Magic and KLayout), LVS (netgen) and
 extraction and judges one row on the block alone; the whole macro has signoff/bhima_buffer.toml,
-which adds the LEF check, the settle rows and the area. All five ended in SIGNOFF PASS on
-2026-12-25, and so did bhima.toml. The corner-closing run at the crossings that the
-specification's ranges allow is reported in "bhima-buffer: corner-closing run".
+which adds the LEF check, the settle rows and the area. bhima_core.toml, bhima_mode.toml,
+bhima_buffer.toml and bhima.toml ended in SIGNOFF PASS on 2026-12-26 with the chopper;
+bhima_divider.toml and bhima_bias.toml, whose blocks did not change, in the CI run of the same
+day before it. The corner-closing run at the crossings that the specification's ranges allow is
+reported in "bhima-buffer: corner-closing run".
 
 ## The macro
 
@@ -104,8 +114,8 @@ schematic); an open pin with 1 pF on it falls to the low state within 2 us.
 The divider stands at the left, next to the core's inverting input; the bias and the three
 receivers (gain at the bottom, chop mirrored in the middle, mode at the top) sit under the core,
 below a channel of met3 tracks for pbias, fm, fm_b, g4, g4_b, c and c_b, with g4 and g4_b
-running on to the divider's tap switches. The chop receiver shares its rails with its two
-neighbours. vdd and vss reach every leaf's rails through met5 straps from two met4 spines at the
+running on to the divider's tap switches. The chop receiver, upside down, shares its vss rail
+with the mode receiver and is strapped to the gain receiver's vdd rail. vdd and vss reach every leaf's rails through met5 straps from two met4 spines at the
 left edge. `make layout`
 writes build/gds/bhima_buffer.gds and build/lef/bhima_buffer.lef (Magic, every other shape as an
 obstruction); neither is committed.

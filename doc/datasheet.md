@@ -19,13 +19,13 @@ the SAR when the output may be sampled; it does not drive the gain and chop pins
 Every figure below names its source and the run that made it.
 
 - *Extracted*: all four leaves (mode receiver, bias, op-amp core and divider) simulated from their
-  drawn layouts (Magic, C only). The specification rows, the gain-4 rows and the chopper's rows
-  come from `signoff run signoff/bhima.toml` of 2026-12-26 on the circuit with the chopper, over
-  the five corners below, which ended in SIGNOFF PASS, and the gain rows from `signoff sim
-  signoff/bhima.toml gain` at each corner after the gain bench's change of that day (design
-  notes, item 59). The integrator figures, the bias section and the curves still come from the
-  CI run on a clean clone of 2026-12-25, before the chopper's switches were added; each table
-  says which.
+  drawn layouts (Magic, C only). Unless a table says otherwise, the figures and the curves come
+  from `signoff run signoff/bhima.toml` of 2026-12-26 on the circuit with the chopper, over the
+  five corners below, which ended in SIGNOFF PASS, and the gain and nonlinearity figures from
+  `signoff sim signoff/bhima.toml gain` at each corner after the gain bench's tolerance was
+  tightened that day (design notes, item 62). The PSRR and noise figures come from `signoff sim`
+  at tt of the same day, and the bias table from `signoff run signoff/bhima_bias.toml` of
+  2026-12-25 (the bias has not changed since).
 - *Extracted macro*: the whole buffer extracted as one from its top-level GDS, with the wiring
   between the leaves (`signoff run signoff/bhima_buffer.toml` of 2026-12-26, SIGNOFF PASS).
 - *Schematic*: every block on its schematic.
@@ -64,70 +64,74 @@ The controller's pins (clk, rst_n, fast_req, fast, ready) are in the controller 
 
 ## Specification rows
 
-Worst case over the five corners, both modes. The margin is the distance of the worst figure from
-the limit, as a share of the limit (for the gain, of the 0.5% that the limit allows).
+Worst case over the five corners, both modes, chop state 0 (the state an open pin gives). The
+margin is the distance of the worst figure from the limit, as a share of the limit (for the gain,
+of the 0.5% that the limit allows). From `signoff run signoff/bhima.toml` of 2026-12-26 with all
+four leaves extracted, except the gain, from the gain bench re-run at each corner the same day
+(design notes, item 62).
 
 | Row | Limit | Fast mode | Low-power mode | Worst margin | Source |
 |---|---|---|---|---|---|
 | Closed-loop gain, best-fit slope over 0.2-0.6 V | 1.99 to 2.01 | 1.9990 (ss_cold) | 1.9978 (ss_cold) | 78% (error 0.11% of 0.5%) | extracted |
-| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.669 us (ss_cold) | 3.678 us (ss_cold) | 33% / 54% | extracted |
-| The same, whole macro | 1 us / 8 us | 0.666 us (ss_cold) | 3.672 us (ss_cold) | 33% / 54% | extracted macro |
-| Phase margin of the gain-2 loop | 55 deg | 68.5 deg (ff_hot) | 77.6 deg (ff_hot) | 24% | extracted |
-| Supply current at tt | 140 uA / 25 uA | 86.5 uA | 14.4 uA | 38% / 43% | extracted |
-| Input offset sigma, 30 fixed-seed samples | 1.5 mV | 1.096 mV (ff_hot) | 1.043 mV (ss_cold) | 27% | extracted |
-| Bias start-up from a 100 us ramp to 1.7 V | 200 us | 85.7 us (ss_cold) | 85.0 us (ss_cold) | 57% | extracted |
+| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.678 us (ss_cold) | 3.656 us (ss_cold) | 32% / 54% | extracted |
+| The same, whole macro | 1 us / 8 us | 0.675 us (ss_cold) | 3.645 us (ss_cold) | 32% / 54% | extracted macro |
+| Phase margin of the gain-2 loop | 55 deg | 67.3 deg (ff_hot) | 77.3 deg (ff_hot) | 22% | extracted |
+| Supply current at tt | 140 uA / 25 uA | 86.5 uA | 14.4 uA | 38% / 42% | extracted |
+| Input offset sigma, 30 fixed-seed samples | 1.5 mV | 1.071 mV (ff_hot) | 1.039 mV (ss_cold) | 29% | extracted |
+| Bias start-up from a 100 us ramp to 1.7 V | 200 us | 85.5 us (ss_cold) | 83.2 us (ss_cold) | 57% | extracted |
 | Whole circuit into the SAR under bhima_ctrl, worst kept sample | 4 mV at tt, 10 mV | 0.78 mV at tt, 0.98 mV (ff_hot) | | 81% | extracted, controller RTL |
-| Model against transistors, fast settling | 15% | 4.3% (ss_cold) to 6.4% (ss_hot) | | 57% | model and extracted |
+| Model against transistors, fast settling | 15% | 7.5% (ss_cold) to 10.8% (fs_hot) | | 28% | model and extracted |
 
-The offset rows run at tt,
-ss_cold, ss_hot and ff_hot; their mean is -0.23 to -0.41 mV (the
-systematic offset). The stretch rows are an offset sigma of 1.0 mV, missed by 0.3% to 4.9%, and a
-low-power current of 15 uA, met with 14.4 uA.
+The offset rows run at tt, ss_cold, ss_hot and ff_hot. The stretch rows are an offset sigma of
+1.0 mV, missed by 1.7% to 7.1% (the chopped offset's sigma, in the chopper section, is 8 to 23 uV),
+and a low-power current of 15 uA, met with 14.4 uA.
 
 ## Integrator figures
 
 | Quantity | Fast mode | Low-power mode | Conditions | Source |
 |---|---|---|---|---|
-| Open-loop DC gain | 72.9 dB | 65.1 dB | tt, vout 0.4 to 1.2 V | model bench fit, extracted |
-| Gain-bandwidth product | 7.06 MHz (5.30 at ss_cold) | 0.78 MHz (0.54 at ss_cold) | tt | model bench fit, extracted |
-| Input pair's gm, 2 pi GBW Cc | 131-185 uS (155 at tt) | 22.6-37.9 uS (29.3 at tt) | five corners, Cc measured at the corner | model bench, extracted |
-| Loop crossover of the gain-2 loop | 2.53-4.01 MHz | 0.27-0.56 MHz | five corners | extracted |
-| Loop gain at 1 Hz | 65.8-67.4 dB | 57.7-60.1 dB | five corners, vin 0.4 V | extracted |
-| Loop gain at vin = 0.2 and 0.6 V | 55.3 dB or more | 54.1 dB or more | five corners | extracted |
-| Slew rate, rising and falling | 5.1 and 5.3 V/us (4.5 at ss_hot) | 0.48 and 0.53 V/us (0.42 at ss_hot) | tt, large step into 2 pF | model bench, extracted |
-| Integral nonlinearity over 0.2-0.6 V | 0.71 mV (fs_hot) | 0.32 mV (fs_hot) | at vout, best-fit line | extracted |
-| Input range | 0.2 to 0.6 V | 0.2 to 0.6 V | pair headroom at 0.2 V: 71.2 mV (fast), 67.2 mV (low power) at fs_hot | extracted |
+| Open-loop DC gain | 71.8 dB | 65.7 dB | tt, vout 0.4 to 1.2 V | model bench fit, extracted |
+| Gain-bandwidth product | 6.75 MHz (5.29 at ss_cold) | 0.78 MHz (0.55 at ss_cold) | tt | model bench fit, extracted |
+| Input pair's gm, 2 pi GBW Cc | 112-144 uS (127 at tt) | 21.3-33.8 uS (26.9 at tt) | five corners, Cc measured at the corner | model bench, extracted |
+| Loop crossover of the gain-2 loop | 2.26-3.23 MHz | 0.27-0.54 MHz | five corners | extracted |
+| Loop gain at 1 Hz | 65.1-65.8 dB | 58.6-60.3 dB | five corners, vin 0.4 V | extracted |
+| Loop gain at vin = 0.2 and 0.6 V | 60.5 dB or more | 57.2 dB or more | five corners | extracted |
+| Slew rate, rising and falling | 5.5 and 5.7 V/us (3.6 at ss_cold) | 0.50 and 0.56 V/us (0.32 at ss_cold) | tt, large step into 2 pF | model bench, extracted |
+| Integral nonlinearity over the input range (0.1-0.3 V at gain 4) | 0.017 mV (fs_hot); 0.157 mV at gain 4 (fs_hot) | 0.018 mV (ss_cold); 0.063 mV at gain 4 (fs_hot) | at vout, best-fit line | extracted |
+| Input range | 0.2 to 0.6 V | 0.2 to 0.6 V | pair headroom at 0.2 V: 179.5 mV (fast), 154.2 mV (low power) at fs_hot | extracted |
 | Output range | 0.4 to 1.2 V | 0.4 to 1.2 V | | extracted |
-| pbias kick and decay after the 0.4 V step | 3.5-3.9 mV, 0.37-0.46 us | 2.3-3.0 mV, 0.83-1.33 us | five corners | extracted |
-| PSRR at 1 kHz, input-referred | 72.6 dB | 72.8 dB | tt | extracted |
-| PSRR at 100 kHz, input-referred | 32.5 dB | 34.0 dB | tt | extracted |
-| Output noise density at 1 kHz | 121 nV/rtHz | 147 nV/rtHz | tt, with the 10 kOhm source | extracted |
-| Output noise density at 100 kHz | 97 nV/rtHz | 127 nV/rtHz | tt | extracted |
-| Integrated output noise, 1 Hz to 100 MHz | 186 uV rms | 125 uV rms | tt | extracted |
-| of which the divider | 105 uV rms (32% of the power) | 58 uV rms (22%) | tt | extracted |
-| of which the 10 kOhm source | 56 uV rms | 20 uV rms | tt | extracted |
+| pbias kick and decay after the 0.4 V step | 3.7-4.1 mV, 0.34-0.42 us | 2.4-3.0 mV, 0.81-1.28 us | five corners | extracted |
+| PSRR at 1 kHz, input-referred | 72.5 dB | 72.6 dB | tt | extracted |
+| PSRR at 100 kHz, input-referred | 32.3 dB | 33.9 dB | tt | extracted |
+| Output noise density at 1 kHz | 125 nV/rtHz | 151 nV/rtHz | tt, with the 10 kOhm source | extracted |
+| Output noise density at 100 kHz | 102 nV/rtHz | 134 nV/rtHz | tt | extracted |
+| Integrated output noise, 1 Hz to 100 MHz | 209 uV rms | 133 uV rms | tt | extracted |
+| of which the divider | 111 uV rms (28% of the power) | 60 uV rms (21%) | tt | extracted |
+| of which the 10 kOhm source | 57 uV rms | 20 uV rms | tt | extracted |
 | Distortion of a full-scale sine (0.4 to 1.2 V) | -74.4 dB at 327 kHz | -74.1 dB at 32.7 kHz | tt; about -99 dB at a tenth of each frequency | model, with the tt parameters of the earlier core (doc/model.md) |
-| Mode-change kick of vout | 27.1-34.0 mV (change to fast) | 25.1-41.9 mV (change to low power) | five corners, after a long stay at an output extreme | extracted |
-| Recovery to 0.4 mV after a mode change | 0.97-1.24 us (to fast) | 2.16-4.99 us (to low power) | five corners | extracted |
+| Mode-change kick of vout | 36.6-44.0 mV (change to fast) | 19.1-33.8 mV (change to low power) | five corners, after a long stay at an output extreme | extracted |
+| Recovery to 0.4 mV after a mode change | 1.04-1.32 us (to fast) | 2.16-5.16 us (to low power) | five corners | extracted |
 | Bias block current (core, Iu and start-up detector) | 2.07-3.67 uA | 0.80-1.42 uA | five corners, 1.7 V | extracted |
-| Bias core current I0 | 0.277-0.478 uA (0.362 at tt) | same | five corners, 1.7 V | extracted |
-| Start-up from a 1 us supply ramp | 3.2-3.9 us | 3.2-3.9 us | five corners, 1.7 V | extracted |
+| Bias core current I0 | 0.277-0.478 uA (0.358 at tt) | same | five corners, 1.7 V | extracted |
+| Start-up from a 1 us supply ramp | 3.1-3.9 us | 3.1-3.7 us | five corners, 1.7 V | extracted |
 | Start-up from a 1 ms supply ramp | 0.85-0.89 ms | 0.85-0.88 ms | five corners, 1.7 V, from the start of the ramp | extracted |
-| Area, whole macro | 24286 um2 | | bounding box, 170.5 x 142.5 um | layout |
+| Area, whole macro | 24764 um2 | | bounding box, 170.5 x 145.3 um | layout |
 | Area, op-amp core | 11823 um2 | | bounding box, 129.1 x 91.6 um | layout |
 | Area, divider with its switches and lead capacitors | 4960 um2 | | bounding box, 36.2 x 137.1 um | layout |
 | Area, bias | 3608 um2 | | bounding box, 85.9 x 42.0 um | layout |
-| Area, mode receiver (two in the macro) | 616 um2 | | bounding box, 34.43 x 17.91 um | layout |
+| Area, mode receiver (three in the macro) | 427 um2 | | bounding box, 34.43 x 12.39 um | layout |
 
 The PSRR and noise figures come from `signoff sim signoff/bhima.toml BENCH --corner tt` with the
-benches psrr and noise, run on 2026-12-25 with all four leaves extracted. The noise figures are
-small-signal estimates from .noise around the operating point, because ngspice has no periodic
-noise analysis and its devices are silent in transient. They are not the noise of a sampled
-value: the SAR's own switch and kT/C (45.5 uV rms on 2 pF) add to them. The divider is the
-largest single contributor, but the core's transistors together give about half of the output
-noise power (51% in fast mode, 58% in low power, read from the same runs' per-device totals), and
-the 10 kOhm source and Rz most of the rest. Either way the integrated noise stays above the
-sampling capacitor's kT/C.
+benches psrr and noise, in both modes (`--at fast=0` for low power), run on 2026-12-26 with all
+four leaves extracted and the chopper in state 0. The noise figures are small-signal estimates
+from .noise around the operating point, because ngspice has no periodic noise analysis and its
+devices are silent in transient. They are not the noise of a sampled value: the SAR's own switch
+and kT/C (45.5 uV rms on 2 pF) add to them. The core's transistors give 60% of the output noise
+power in either mode and the divider 21-28%, read from the same runs' per-device totals; the
+10 kOhm source, Rz and the bias give the rest. The integrated noise stays above the sampling
+capacitor's kT/C. The chopper does not lower this noise: chop changes only between conversions, so it cancels what stays still over two
+conversions (offset, and flicker noise far below the conversion rate), not the broadband noise
+of each sample.
 
 With a 1 ms ramp the bias current follows the supply and settles once the supply passes about
 1.44 to 1.52 V, so the figure measures the ramp rather than the start-up circuit.
@@ -152,34 +156,124 @@ one pin, so the four states need no logic.
 The bottom of the gain-4 range sets the core's sizes: at vin = 0.1 V the pair keeps its
 saturation only because the mirror runs at half the earlier current density and the CS stage at
 a third (design notes, item 52). The rows below are the project's own, from `signoff run
-signoff/bhima.toml` in CI on a clean clone of 2026-12-25 with all four leaves extracted, worst
-over the five corners; the printed offset and gain-change figures come from the full run before
-it, with the earlier CFB (13.27 um), which neither depends on.
+signoff/bhima.toml` of 2026-12-26 with all four leaves extracted, in chop state 0, worst over the
+five corners; the gain rows come from the gain bench re-run at each corner the same day (design
+notes, item 62). The chopper's rows at gain 4 are in the chopper section.
 
 | Row | Limit | Fast mode | Low-power mode | Source |
 |---|---|---|---|---|
 | Closed-loop gain, best-fit slope over 0.1-0.3 V | 3.98..4.02 | 3.9958 (ss_cold) | 3.9908 (ss_cold) | extracted |
-| Same, mean +- 3 sigma of 30 mismatch samples, tt | 3.98..4.02 | 3.9891..4.0025 | 3.9851..3.9982 | extracted |
-| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.623 us (fs_hot) | 4.84 us (ss_cold) | extracted |
-| The same, whole macro | 1 us / 8 us | 0.662 us (ss_hot) | 4.84 us (ss_cold) | extracted macro |
-| Phase margin at vin = 0.1, 0.2 and 0.3 V | 55 deg | 62.8 deg (ff_hot, 0.3 V) | 80.4 deg (ff_hot, 0.3 V) | extracted |
+| Same, mean +- 3 sigma of 30 mismatch samples, tt | 3.98..4.02 | 3.9874..4.0041 | 3.9837..3.9992 | extracted |
+| 0.1% settling of a 0.6 to 1.0 V step into 2 pF | 1 us / 8 us | 0.629 us (fs_hot) | 4.830 us (ss_cold) | extracted |
+| The same, whole macro | 1 us / 8 us | 0.686 us (ss_hot) | 4.827 us (ss_cold) | extracted macro |
+| Phase margin at vin = 0.1, 0.2 and 0.3 V | 55 deg | 61.7 deg (ff_hot, 0.3 V) | 80.2 deg (ff_hot, 0.3 V) | extracted |
 | Loop gain at vin = 0.1 and 0.3 V | 46 dB | 47.7 dB (fs_hot, 0.1 V) | 48.3 dB (fs_hot, 0.1 V) | extracted |
 | Pair headroom at vin = 0.1 V, Vsd - 4kT/q | 50 mV | 95.9 mV (fs_hot) | 70.1 mV (fs_hot) | extracted |
 | Supply current at tt | 140 uA / 25 uA | 86.8 uA | 14.4 uA | extracted |
-| gain4 open: closed-loop gain | 1.99..2.01 | 1.9991 (ff_hot) | 1.9978 (ss_cold) | extracted |
-| gain4 at vdd/2: supply at tt, phase margin | 140 uA, 55 deg | 86.1 uA (gain 4 chosen), 63.0 deg or more | 82.8 deg or more | extracted |
-| Input offset sigma, 30 samples (printed) | | 1.041-1.088 mV | 1.013-1.038 mV | extracted |
-| Gain change at mid-range, largest excursion of vout (printed) | | 246-277 mV to gain 2, 286-309 mV to gain 4 | 54-76 mV to gain 2, 45-58 mV to gain 4 | extracted |
-| Gain change at mid-range, recovery to 0.4 mV (printed) | | 0.59-1.10 us to gain 2, 0.43-0.59 us to gain 4 | 1.46-2.97 us to gain 2, 1.96-3.79 us to gain 4 | extracted |
+| gain4 open: closed-loop gain | 1.99..2.01 | 1.9990 (ss_cold) | 1.9978 (ss_cold) | extracted |
+| gain4 at vdd/2: supply at tt, phase margin | 140 uA, 55 deg | 86.1 uA (gain 4 chosen), 62.0 deg or more | 80.7 deg or more | extracted |
+| Input offset sigma, 30 samples (printed) | | 1.034-1.065 mV | 1.014-1.036 mV | extracted |
+| Gain change at mid-range, largest excursion of vout (printed) | | 242-272 mV to gain 2, 288-310 mV to gain 4 | 52-72 mV to gain 2, 45-58 mV to gain 4 | extracted |
+| Gain change at mid-range, recovery to 0.4 mV (printed) | | 0.45-0.95 us to gain 2, 0.42-0.62 us to gain 4 | 1.38-2.87 us to gain 2, 1.96-3.79 us to gain 4 | extracted |
 
 The gain change is run with the pin and the input stepping together (0.4 V to 0.2 V and back),
 as a SAR's controller would change them between acquisitions, so that vout stays at 0.8 V. The
 fast-mode excursion of about 0.3 V comes from the two edges not acting at the same instant: the
 loop sees the 0.2 V input step before the receiver's dead time has passed. The low-power slope is
 0.2% under 4 because the finite loop gain (about 50 dB at gain 4) takes 1/T off it; over mismatch
-at tt it comes to 3.985, so an integrator that needs the full 0.5% in low power should calibrate
+at tt its mean - 3 sigma comes to 3.984, so an integrator that needs the full 0.5% in low power should calibrate
 the gain. The whole macro's gain-4 settle rows are in the macro section, and the crossings in the
 notes "bhima-buffer: corner-closing run".
+
+## Chopper
+
+With chop high the input pair's two sides trade places: side A's gates move from inn to inp and
+side B's from inp to inn, and at the branch nodes (each a pair drain joined to its mirror half)
+the mirror's gate line moves from side A's branch to side B's while o1 moves the other way. inp
+always drives the branch that feeds o1, so the loop's sign and the gain are the same in both
+states, while the pair's and the mirror's offsets change sign at the output. A SAR that converts
+once in each state and averages the two results sees only what does not change sign: the
+systematic offset and what is left of the random one. chop changes only between acquisitions; a
+third bhima_mode receives it, and an open pin gives state 0, the circuit as it was before the
+chopper.
+
+| Node | State 0 (chop low or open) | State 1 (chop high) |
+|---|---|---|
+| pair side A gates (ga) | inn | inp |
+| pair side B gates (gb) | inp | inn |
+| mirror's gate line (ng) | side A's branch (da), the diode | side B's branch (db) |
+| o1 (CS gate, Miller capacitors) | side B's branch (db) | side A's branch (da) |
+
+Eight nfet_01v8 switches of w = 1 um, l = 0.15 um do it, in bhima_input_stage, two to each node
+above, one on c and one on c_b. None carries DC current: the input switches feed gates, the gate
+line's switch joins a drain to gates, and o1 holds only the CS gate and Cc. Their 1.1 kOhm at
+1.7 V therefore adds no offset and no gain error, only a pole near 200 MHz against the pair's
+gate and one above 1 GHz against a branch node's 0.12 pF; the gate line's own 4 pF sits on the
+far side of the switch. Their junctions and wiring load o1, the gate line and the pair's gates
+(inn's extracted capacitance rose from 41.9 to 48.2 fF), and the loop rows, run in both states,
+count them. In the drawing the switches stand in two groups mirrored
+about the core's axis, the input switches beside the pair and the branch switches between the
+mirror's two halves, so that both states see the same wiring.
+
+The rows below are the project's own, from `signoff run signoff/bhima.toml` of 2026-12-26 with all
+four leaves extracted (SIGNOFF PASS), worst over the five corners unless stated; the gain rows are
+from the gain bench re-run at each corner the same day (design notes, item 62), and the whole
+macro's from `signoff run signoff/bhima_buffer.toml` of that day.
+
+| Row | Limit | Fast mode | Low-power mode | Source |
+|---|---|---|---|---|
+| Chopped offset (mean of the two states), sigma of 30 samples, gain 2 | 0.1 mV | 9.6 uV (ss_cold) | 22.1 uV (ss_cold) | extracted |
+| The same at gain 4 | 0.1 mV | 9.6 uV (ss_cold) | 22.6 uV (ss_cold) | extracted |
+| Chopped offset, mean of 30 samples (goal), gain 2 | -0.1..0.1 mV | +0.005 to +0.193 mV (missed at ss_hot and ff_hot) | +0.095 to +0.317 mV (missed at three corners) | extracted |
+| The same at gain 4 (goal) | -0.1..0.1 mV | +0.015 to +0.223 mV (missed at ss_hot and ff_hot) | +0.114 to +0.346 mV (missed at every corner) | extracted |
+| State-1 offset alone, sigma of 30 samples (printed) | | 1.037-1.069 mV; 1.032-1.063 mV at gain 4 | 1.017-1.041 mV; 1.014-1.037 mV at gain 4 | extracted |
+| Chop pin open: each sample's offset against its state-0 offset | 10 uV | 0 uV in all 120 samples | 0 uV in all 120 samples | extracted |
+| Closed-loop gain in state 1, slope over 0.2-0.6 V | 1.99..2.01 | 1.9990 (ss_cold) | 1.9978 (ss_cold) | extracted |
+| Closed-loop gain 4 in state 1, slope over 0.1-0.3 V | 3.98..4.02 | 3.9958 (ss_cold) | 3.9908 (ss_cold) | extracted |
+| 0.1% settling of a 0.6 to 1.0 V step into 2 pF, state 1 | 1 us / 8 us | 0.678 us (ss_cold) | 3.655 us (ss_cold) | extracted |
+| The same, whole macro | 1 us / 8 us | 0.675 us (ss_cold) | 3.650 us (ss_cold) | extracted macro |
+| The same at gain 4, state 1 | 1 us / 8 us | 0.629 us (fs_hot) | 4.835 us (ss_cold) | extracted |
+| The same at gain 4, whole macro | 1 us / 8 us | 0.687 us (ss_hot) | 4.827 us (ss_cold) | extracted macro |
+| Phase margin of the gain-2 loop in state 1 at vin = 0.2, 0.4 and 0.6 V | 55 deg | 66.4 deg (ff_hot, 0.6 V) | 76.0 deg (ff_hot, 0.6 V) | extracted |
+| chop at vdd/2: supply at tt | 140 uA / 25 uA | 86.7 uA | 14.5 uA | extracted |
+| chop at vdd/2: phase margin (the receiver settles in state 1: the figures equal state 1's at 0.4 V) | 55 deg | 67.3 deg (ff_hot) | 77.3 deg (ff_hot) | extracted |
+
+The chopped offset at each offset corner, sigma and mean of the same 30 fixed-seed samples, in uV:
+
+| Corner | Fast, gain 2 | Low power, gain 2 | Fast, gain 4 | Low power, gain 4 |
+|---|---|---|---|---|
+| tt | 8.6, +84 | 18.5, +194 | 8.8, +96 | 19.1, +212 |
+| ss_cold | 9.6, +5 | 22.1, +95 | 9.6, +15 | 22.6, +114 |
+| ss_hot | 8.9, +110 | 18.7, +253 | 9.2, +125 | 19.4, +274 |
+| ff_hot | 8.2, +193 | 16.4, +317 | 9.2, +223 | 17.3, +346 |
+
+![Chopped offset of each sample against its state-0 offset](chop_offset.png)
+
+The chopped offset of each sample hardly depends on its state-0 offset: the pair's and the
+mirror's random offsets cancel to 1-2% in the average. What stays is the systematic offset, the
+CS's Vgs against the mirror's over the first stage's gain, which keeps its sign in both states.
+It moves with the corner over a band about 0.3 mV wide, and three attempts on the CS's size moved
+the band but did not narrow it (design notes, item 60), so the goal of 0.1 mV stands open in the
+pending list. A system that needs less should subtract a measured offset: at a given corner the
+systematic part differs between parts only by the chopped sigma, 8 to 23 uV.
+
+The flip. At mid-range (0.4 V at gain 2, 0.2 V at gain 4) with the SAR's 2 pF on vout, the flip
+bench changes chop and reads the largest excursion of vout from its final value and the time to
+come back within 0.4 mV of it. On the nominal circuit a flip shows only the switches' own charge,
+so the bench runs on the first 14 fixed-seed samples at tt, whose last is the largest offset draw
+of the 30 (3.10 mV in state 0, about 2.9 sigma). A real part's output steps by the gain times the
+change of offset between the states; the bench gives no figure unless the settled step equals
+that, from two operating points of the same draw, within 10% or 0.2 mV. Printed figures, tt:
+
+| Flip | Fast mode | Low-power mode | Source |
+|---|---|---|---|
+| Largest excursion of vout, gain 2 | 1.4-13.8 mV | 1.3-13.5 mV | extracted |
+| Largest excursion of vout, gain 4 | 1.3-25.7 mV | 1.1-25.0 mV | extracted |
+| Recovery to 0.4 mV, gain 2 | 0.06-0.20 us | 0.01-1.21 us | extracted |
+| Recovery to 0.4 mV, gain 4 | 0.07-0.20 us | 0.01-2.13 us | extracted |
+
+A controller that flips chop between conversions must wait at least the recovery after each flip
+(with its margin) before it lets the SAR sample; bhima_ctrl does not drive chop yet.
 
 ## Bias
 
@@ -258,15 +352,16 @@ and 77.3 deg or more with the mode pin open.
 
 ## The macro
 
-bhima_buffer is drawn as one macro of 170.5 x 142.5 um (24286 um2 against a budget of
-25000 um2) by layout/bhima_buffer.py, which places the four drawn leaves and a second mode
-receiver for the gain pin and joins their ports with straight straps. The divider stands at the
-left, next to the core's inverting input, so the gate line inn runs only 5 um on met4. The bias and
-the two receivers (gain below, mode above) sit under the core, below a channel of five met3 tracks
-for pbias, fm, fm_b, g4 and g4_b, from which met4 risers reach the core's inner ports; the gain
-receiver's outputs rise on met4 over the mode receiver, and g4 and g4_b run on to two met2
-trunks at the divider's right edge. Each receiver's rail is level with the bias's, so that they
-share met5 straps. vout crosses the
+bhima_buffer is drawn as one macro of 170.5 x 145.3 um (24764 um2 against a budget of
+25000 um2) by layout/bhima_buffer.py, which places the four drawn leaves and two more mode
+receivers, for the gain and chop pins, and joins their ports with straight straps. The divider
+stands at the left, next to the core's inverting input, so the gate line inn runs only 5 um on
+met4. The bias and the three receivers (gain at the bottom, chop mirrored in the middle, mode at
+the top) sit under the core, below a channel of seven met3 tracks for pbias, fm, fm_b, g4, g4_b,
+c and c_b, from which met4 risers reach the core's inner ports; g4 and g4_b run on to two met2
+trunks at the divider's right edge. The chop receiver, upside down, shares its vss rail with the
+mode receiver above it, and two met1 straps join its vdd rail to the gain receiver's below it.
+Each receiver's rail is level with the bias's, so that they share met5 straps. vout crosses the
 core on met4 to a met3 finger off Cf's bottom plate, clear of the capacitor. vdd and vss reach
 every leaf's rails through met5 straps from two met4 spines at the left edge. `make layout` writes
 build/gds/bhima_buffer.gds and, with Magic, build/lef/bhima_buffer.lef, in which each pin is on
@@ -274,16 +369,17 @@ its own met4 shape and every other shape is an obstruction. Neither file is comm
 
 `signoff run signoff/bhima_buffer.toml` checks the macro as one: DRC in Magic and KLayout, LVS of
 the whole flattened layout against every cell file, the LEF check, and the settling rows on the
-macro extracted with its wiring between the leaves, at both gains. It ended in SIGNOFF PASS on
-2026-12-25, and a planted crossing of fm and fm_b at the top is caught by its LVS.
+macro extracted with its wiring between the leaves, at both gains and in both chop states. It
+ended in SIGNOFF PASS on 2026-12-26, and a planted crossing of fm and fm_b at the top is caught by
+its LVS.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst, chop state 0 | Worst, chop state 1 | Source |
 |---|---|---|---|---|
-| 0.1% settling, fast mode | 1 us | 0.666 us | ss_cold | extracted macro |
-| 0.1% settling, low power | 8 us | 3.672 us | ss_cold | extracted macro |
-| 0.1% settling at gain 4, fast mode | 1 us | 0.662 us | ss_hot | extracted macro |
-| 0.1% settling at gain 4, low power | 8 us | 4.838 us | ss_cold | extracted macro |
-| Area | 25000 um2 | 24286 um2 | bounding box | layout |
+| 0.1% settling, fast mode | 1 us | 0.675 us (ss_cold) | 0.675 us (ss_cold) | extracted macro |
+| 0.1% settling, low power | 8 us | 3.645 us (ss_cold) | 3.650 us (ss_cold) | extracted macro |
+| 0.1% settling at gain 4, fast mode | 1 us | 0.686 us (ss_hot) | 0.687 us (ss_hot) | extracted macro |
+| 0.1% settling at gain 4, low power | 8 us | 4.827 us (ss_cold) | 4.827 us (ss_cold) | extracted macro |
+| Area | 25000 um2 | 24764 um2, bounding box | | layout |
 
 ![Layout of the bhima_buffer macro](bhima_buffer_layout.png)
 
@@ -316,7 +412,8 @@ extracted, over the five corners and the seven crossings, run with `signoff sim`
 
 ![Settling of a 0.6 to 1.0 V step into 2 pF at tt in both modes](settling.png)
 
-Settling at tt, from `signoff run signoff/bhima.toml` of 2026-12-25 (all four leaves extracted).
+Settling at tt, from `signoff run signoff/bhima.toml` of 2026-12-26 (all four leaves extracted,
+chop state 0).
 The inset shows the error against the final value, with the 0.4 mV band shaded.
 
 ![Loop gain and phase of the gain-2 loop at tt](loop_gain.png)
@@ -335,5 +432,6 @@ Input offset of the 30 mismatch samples at each offset corner, from the same run
 
 ![Layout of bhima_bias](bhima_bias_layout.png)
 
-The layout pictures are made from the drawn GDS by layout/plot_layout.py, the curves from the run
-folders by doc/plot_curves.py (`make plots`).
+The chopped offset's plot is in the chopper section, from the same run. The layout pictures are
+made from the drawn GDS by layout/plot_layout.py, the curves from the run folders by
+doc/plot_curves.py (`make plots`); both are generated files.

@@ -545,10 +545,11 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     vin, so the divider's tap did not hold its own ratio there. The sweep took gmin stepping at
     64 of its 81 points, and at 57 of them even with the three receivers replaced by sources, so
     the cause is Newton on the extracted leaves, not the new receiver (item 54's KLU no longer
-    suffices). Fix: the gain bench solves each point by the pseudo-transient operating point alone
+    suffices). Fix: when any point of the sweep lies 20 mV off the line through mid-range, the
+    gain bench solves the whole sweep again by the pseudo-transient operating point alone
     (gminsteps=0, srcsteps=0, noopiter), which gave 1.99913 and 1.5 uV of INL at that point in 33 s
-    against 20 s, and it prints no figure when any point lies 20 mV off the line through
-    mid-range. The offset bench keeps gmin stepping: the pseudo-transient path gave the same
+    against 20 s; sweeps with no such point keep the faster path. It prints no figure when a point
+    still lies 20 mV off the line. The offset bench keeps gmin stepping: the pseudo-transient path gave the same
     offsets to 8 nV on a sample at ff_hot but took 21 s instead of 3.8 s, and its rows take 480
     runs. The loop bench's single operating point is held by its 10 mV check on vout.
 
@@ -578,8 +579,9 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     as built). The CS stays as built and the goal stands in signoff/pending with its best figure.
 
 61. **What the chopper leaves.** On the extracted leaves (the same run), the chopped offset's sigma
-    over 30 samples is 8.1-9.4 uV in fast mode and 16.2-22.3 uV in low power at the four offset
-    corners, against 1.02-1.07 mV in either state alone, so the pair's and the mirror's random
+    over 30 samples is 8.2-9.6 uV in fast mode and 16.4-22.1 uV in low power at the four offset
+    corners at gain 2 (8.8-9.6 and 17.3-22.6 uV at gain 4; `signoff run signoff/bhima.toml` of
+    2026-12-26), against 1.01-1.07 mV in either state alone, so the pair's and the mirror's random
     offsets cancel to 1-2% in the average. What is left is the second stage's own offset over
     the first stage's gain (the CS's 600 um2 at 5.5 mV um gives about 0.22 mV before that
     division) and the part of the pair's and mirror's offsets that moves the operating point
@@ -589,3 +591,13 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     0.4 mV band within 8 ns), and their junction leakage at 85 C does not show, since ff_hot's
     sigma is no larger than ss_cold's. The systematic part (item 60) is 10 to 40 times the random
     part left.
+
+62. **Integral nonlinearity at the solver's tolerance.** In the full run of 2026-12-26 the gain
+    bench gave 3.99543 and 0.62 mV of INL at ss_cold, gain 4, fast mode, chop state 1, against
+    3.99579 and 0.014 mV in state 0 at the same corner. Re-run with the run's own init lines, the
+    deck gave the same figures, and Newton had failed at every point, so each point came from
+    dynamic gmin stepping, which stops once the node voltages agree within reltol (1e-3 of about
+    1 V at vout, so up to 1 mV). The state-1 figure was the tolerance, not the chopper. Fix: the
+    gain bench runs at reltol 1e-5, which gave 3.99579 and 0.014 mV on that deck, as in state 0,
+    in 8 s. The gain figures of the datasheet come from the gain bench re-run with it at every
+    corner.
