@@ -211,9 +211,10 @@ line's switch joins a drain to gates, and o1 holds only the CS gate and Cc. Thei
 gate and one above 1 GHz against a branch node's 0.12 pF; the gate line's own 4 pF sits on the
 far side of the switch. Their junctions and wiring load o1, the gate line and the pair's gates
 (inn's extracted capacitance rose from 41.9 to 48.2 fF), and the loop rows, run in both states,
-count them. In the drawing the switches stand in two groups mirrored
-about the core's axis, the input switches beside the pair and the branch switches between the
-mirror's two halves, so that both states see the same wiring.
+count them. In the drawing the switches stand in two groups of four, the input switches left of
+the mirror's ring and the branch switches between the rings; each group is mirrored about its own
+centre line, so that a switch of state 0 and its state-1 partner are mirror images and both
+states see alike wiring. The state-1 rows check what that leaves.
 
 The rows below are the project's own, from `signoff run signoff/bhima.toml` of 2026-12-26 with all
 four leaves extracted (SIGNOFF PASS), worst over the five corners unless stated; the gain rows are
@@ -396,7 +397,7 @@ checks are described in the notes "Mode controller (bhima_ctrl)".
 |---|---|---|---|
 | After reset | 2200 | 220 us | start-up limit 200 us plus low-power settling 8 us, with margin |
 | After a change to fast mode | 20 | 2.0 us | longest recovery to 0.4 mV, 1.31 us (ff_hot_rchigh), plus 50% |
-| After a change to low power | 75 | 7.5 us | longest recovery to 0.4 mV, 4.98 us (ss_cold), plus 50%; with the gain-4 core it is 5.15 us (ss_cold), 45% under the wait |
+| After a change to low power | 75 | 7.5 us | longest recovery to 0.4 mV, 4.98 us (ss_cold), plus 50%; with the gain-4 core and the chopper it is 5.16 us (ss_cold, `signoff run signoff/bhima.toml` of 2026-12-26), 45% under the wait |
 
 The recoveries come from the acquire bench with the controller in d_cosim and all four leaves
 extracted, over the five corners and the seven crossings, run with `signoff sim` on 2026-12-25.
