@@ -63,54 +63,52 @@ def loop(run, out):
     figure.savefig(os.path.join(out, "loop_gain.png"), dpi=90)
 
 
-def offsets(run, out):
+def offset_logs(run, fast):
+    """The offset bench's logs of one mode at gain 2, by corner: {corner: [log text, ...]}."""
+    logs = {}
+    for path in sorted(glob.glob(os.path.join(run, "spec", "offset", f"*_fast_{fast}_sample_*", "run.log"))):
+        corner = re.sub(r"_fast_.*", "", os.path.basename(os.path.dirname(path)))
+        logs.setdefault(corner, []).append(open(path).read())
+    if not logs:
+        raise ValueError(f"no offset samples in {run} for fast = {fast}")
+    return logs
+
+
+def figure_of(text, name, where):
+    match = re.search(rf"^{name} = (\S+)", text, re.M)
+    if not match:
+        raise ValueError(f"{where}: no {name}")
+    return float(match[1])
+
+
+def offset_panels(run, out, name, xlabel, ylabel, draw):
+    """One panel a mode, one set of marks a corner, drawn by draw(axis, corner, log texts)."""
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, fast in zip(axes, (1, 0)):
-        corners = sorted({re.sub(r"_fast_.*", "", os.path.basename(path))
-                          for path in glob.glob(os.path.join(run, "spec", "offset", f"*_fast_{fast}_sample_*"))})
-        if not corners:
-            raise ValueError(f"no offset samples in {run} for fast = {fast}")
-        for corner in corners:
-            values = []
-            for log in glob.glob(os.path.join(run, "spec", "offset", f"{corner}_fast_{fast}_sample_*", "run.log")):
-                match = re.search(r"^vos_mv = (\S+)", open(log).read(), re.M)
-                if not match:
-                    raise ValueError(f"{log}: no vos_mv")
-                values.append(float(match[1]))
-            axis.hist(values, bins=np.arange(-4, 4.01, 0.5), histtype="step",
-                      label=f"{corner}: sigma {np.std(values, ddof=1):.2f} mV ({len(values)})")
-        axis.set_title(f"{MODES[fast]} mode")
-        axis.set_xlabel("input offset (mV)")
+        for corner, texts in sorted(offset_logs(run, fast).items()):
+            draw(axis, corner, texts)
+        axis.set_title(f"{MODES[fast]} mode, gain 2")
+        axis.set_xlabel(xlabel)
         axis.legend(fontsize=7)
-    axes[0].set_ylabel("samples")
+    axes[0].set_ylabel(ylabel)
     figure.tight_layout()
-    figure.savefig(os.path.join(out, "offset_histogram.png"), dpi=90)
+    figure.savefig(os.path.join(out, name), dpi=90)
+
+
+def offsets(run, out):
+    def draw(axis, corner, texts):
+        values = [figure_of(text, "vos_mv", corner) for text in texts]
+        axis.hist(values, bins=np.arange(-4, 4.01, 0.5), histtype="step",
+                  label=f"{corner}: sigma {np.std(values, ddof=1):.2f} mV ({len(values)})")
+    offset_panels(run, out, "offset_histogram.png", "input offset (mV)", "samples", draw)
 
 
 def chopped(run, out):
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    for axis, fast in zip(axes, (1, 0)):
-        corners = sorted({re.sub(r"_fast_.*", "", os.path.basename(path))
-                          for path in glob.glob(os.path.join(run, "spec", "offset", f"*_fast_{fast}_sample_*"))})
-        if not corners:
-            raise ValueError(f"no offset samples in {run} for fast = {fast}")
-        for corner in corners:
-            state0, chop = [], []
-            for log in glob.glob(os.path.join(run, "spec", "offset", f"{corner}_fast_{fast}_sample_*", "run.log")):
-                text = open(log).read()
-                first = re.search(r"^vos_mv = (\S+)", text, re.M)
-                mean = re.search(r"^vos_chop_mv = (\S+)", text, re.M)
-                if not (first and mean):
-                    raise ValueError(f"{log}: no vos_mv or vos_chop_mv")
-                state0.append(float(first[1]))
-                chop.append(1000 * float(mean[1]))
-            axis.plot(state0, chop, ".", label=f"{corner}: mean {np.mean(chop):+.0f} uV, sigma {np.std(chop, ddof=1):.0f} uV")
-        axis.set_title(f"{MODES[fast]} mode, gain 2")
-        axis.set_xlabel("state-0 input offset (mV)")
-        axis.legend(fontsize=7)
-    axes[0].set_ylabel("chopped input offset (uV)")
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "chop_offset.png"), dpi=90)
+    def draw(axis, corner, texts):
+        state0 = [figure_of(text, "vos_mv", corner) for text in texts]
+        chop = [1000 * figure_of(text, "vos_chop_mv", corner) for text in texts]
+        axis.plot(state0, chop, ".", label=f"{corner}: mean {np.mean(chop):+.0f} uV, sigma {np.std(chop, ddof=1):.0f} uV")
+    offset_panels(run, out, "chop_offset.png", "state-0 input offset (mV)", "chopped input offset (uV)", draw)
 
 
 def main():

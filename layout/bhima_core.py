@@ -48,6 +48,20 @@ X_ZC_DOWN = 109.0  # zc's met4 down onto CCC
 X_G4 = 58.0  # g4's line, off the park row's g4 bar
 
 
+def quad_turns(cell, quad, trunks, rises):
+    """Each strip of a switch quad up on met2 to its turn (rises above the upper row's top), then
+    across on met2 to its trunk's drop; returns the turn's height for each trunk."""
+    turn = quad["upper"][1] + 0.775
+    turns = {}
+    for x, x_trunk, y_from, rise in zip(quad["strips"], trunks, (quad["vias"][0], quad["vias"][1], quad["vias"][0]), rises):
+        y = turn + rise
+        vline(cell, x, y_from - 0.05, y, "met2", RISER)
+        rect(cell, "met2", x_trunk, y - TRACK / 2, x + RISER / 2, y + TRACK / 2)
+        drop(cell, x_trunk, y)
+        turns[x_trunk] = y
+    return turns
+
+
 def switch_quad(cell, x, y):
     """Four w=1 l=0.15 switches on two diffusions, one above the other: strips column, middle,
     column in each, the columns joined on met2.
@@ -155,15 +169,8 @@ def draw(layout):
     # CHOPPER, INPUT SWITCHES: ga [c_b] inn [c] gb over ga [c] inp [c_b] gb (XCA0 XCB1, XCA1 XCB0)
     # Each column and the middle strip above turn left to their trunks, one above the other.
     chop_in = switch_quad(cell, *INPUT_QUAD)
-    x_ga, x_inn, x_gb = chop_in["strips"]
-    turn = chop_in["upper"][1] + 0.775
-    turns = {}
-    for x, x_trunk, y_from, y in ((x_ga, X_GA, chop_in["vias"][0], turn), (x_inn, X_INN, chop_in["vias"][1], turn + 0.8),
-                                  (x_gb, X_GB, chop_in["vias"][0], turn + 1.6)):
-        vline(cell, x, y_from - 0.05, y, "met2", RISER)
-        rect(cell, "met2", x_trunk, y - TRACK / 2, x + RISER / 2, y + TRACK / 2)
-        drop(cell, x_trunk, y)
-        turns[x_trunk] = y
+    x_inn = chop_in["strips"][1]
+    turns = quad_turns(cell, chop_in, (X_GA, X_INN, X_GB), (0.0, 0.8, 1.6))
     trunk(cell, X_GA, turns[X_GA], max(pair_bars["t"]))
     trunk(cell, X_INN, turns[X_INN], max(pair_bars["t"]))
     trunk(cell, X_GB, turns[X_GB], max(pair_bars["b"]))
@@ -179,14 +186,8 @@ def draw(layout):
     # CHOPPER, OUTPUT SWITCHES: db [c] ng [c_b] da over db [c_b] o1 [c] da (XCN1 XCN0, XCO0 XCO1)
     # da turns above db's drop for the lowest mirror row.
     chop_out = switch_quad(cell, *OUTPUT_QUAD)
-    x_db, x_ng, x_da = chop_out["strips"]
-    turn = chop_out["upper"][1] + 0.775
-    for x, x_trunk, y_from, y in ((x_db, X_DB, chop_out["vias"][0], turn), (x_ng, X_NG, chop_out["vias"][1], turn + 0.8),
-                                  (x_da, X_DA, chop_out["vias"][0], turn + 2.7)):
-        vline(cell, x, y_from - 0.05, y, "met2", RISER)
-        rect(cell, "met2", x_trunk, y - TRACK / 2, x + RISER / 2, y + TRACK / 2)
-        drop(cell, x_trunk, y)
-        turns[x_trunk] = y
+    x_ng = chop_out["strips"][1]
+    turns.update(quad_turns(cell, chop_out, (X_DB, X_NG, X_DA), (0.0, 0.8, 2.7)))
     trunk(cell, X_NG, turns[X_NG], MIRROR_ROWS[-1] + 7 + BAR_GAP + BAR / 2)
     trunk(cell, X_DA, MIRROR_ROWS[0] + 3.5, max(PAIR_ROWS) + 3)
     trunk(cell, X_DB, turns[X_DB], max(PAIR_ROWS) + 5)
