@@ -128,7 +128,7 @@ obstruction); neither is committed.
     make cosim      # builds the acquire bench's d_cosim library (bhima_ctrl and the SAR sequencer)
     make pictures   # the layout pictures in doc/
     make plots      # the datasheet curves in doc/, from the last signoff run
-    make crossings  # the corner-closing run (outside CI, about 20 minutes)
+    make crossings  # the corner-closing run (outside CI, about 40 minutes)
     make test       # the project's own tests alone
     make pending    # what stands open
     make ctrl_bench ctrl_reset ctrl_flow   # the mode controller's testbench, reset test and stock flow

@@ -214,3 +214,81 @@ the finite loop gain (50.8-53.0 dB) takes 0.2% off the nominal slope, and the fa
 margin at gain 4 falls to 61.7 deg at ss_hot_rclow. The pair's headroom at vin = 0.1 V is 168 mV
 or more, against 50 mV. The acquire bench, which `make crossings` does not run, was not run at the
 crossings this time.
+
+## Run of 2026-12-26 with the chopper
+
+`make crossings` once more on the drawn macro's leaves, all four extracted, after the chopper was
+built: the eight switches in the core, the third receiver for the chop pin and the redrawn, shorter
+receiver (design notes, items 56 to 62), and the gain bench at reltol 1e-5. It took 38 minutes on
+8 cores with nothing beside it. Every row that the sign-off configuration judges was met at every
+crossing, at both gains and in both chop states. The supply rows are printed for information
+(they are judged at tt alone), and the low-power stretch of 15 uA is exceeded at the four hot
+crossings, as before. The rows run at every corner here, the mismatch rows too, since `signoff sim`
+runs them wherever it is asked.
+
+| Row | ff_hot_1v7 | fs_cold | sf_hot | sf_cold | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|---|
+| gain_fast (V/V) | 1.9991 | 1.999 | 1.9991 | 1.999 | 1.9991 | 1.9991 | 1.9991 |
+| gain_lp (V/V) | 1.9982 | 1.998 | 1.998 | 1.9977 | 1.9978 | 1.9981 | 1.9982 |
+| headroom_fast (mV) | 277.49 | 275.95 | 464.36 | 568.6 | 473.94 | 375 | 301.57 |
+| headroom_lp (mV) | 252.43 | 257.73 | 446.13 | 554.27 | 458.36 | 353.94 | 280.04 |
+| gain_fast_mismatch (V/V) | 1.9968 | 1.9966 | 1.9968 | 1.9967 | 1.9967 | 1.9968 | 1.9968 |
+| gain_lp_mismatch (V/V) | 1.9959 | 1.9957 | 1.9958 | 1.9955 | 1.9956 | 1.9959 | 1.996 |
+| gain4_fast (V/V) | 3.9966 | 3.9952 | 3.9961 | 3.9958 | 3.9959 | 3.9962 | 3.9964 |
+| gain4_lp (V/V) | 3.9925 | 3.9912 | 3.9917 | 3.9906 | 3.991 | 3.9922 | 3.9926 |
+| gain4_fast_mismatch (V/V) | 3.988 | 3.9865 | 3.9875 | 3.9872 | 3.9873 | 3.9875 | 3.9878 |
+| gain4_lp_mismatch (V/V) | 3.9842 | 3.9832 | 3.9836 | 3.9827 | 3.9831 | 3.984 | 3.9844 |
+| headroom4_fast (mV) | 192.87 | 190.79 | 380.64 | 484.92 | 389.8 | 290.98 | 216.27 |
+| headroom4_lp (mV) | 167.97 | 173.04 | 362.52 | 470.95 | 374.66 | 270.09 | 194.92 |
+| gain4_pin_open (V/V) | 1.9982 | 1.998 | 1.998 | 1.9977 | 1.9978 | 1.9981 | 1.9982 |
+| gain_chop_fast (V/V) | 1.9991 | 1.999 | 1.9991 | 1.999 | 1.9991 | 1.9991 | 1.9991 |
+| gain_chop_lp (V/V) | 1.9982 | 1.998 | 1.998 | 1.9977 | 1.9978 | 1.9981 | 1.9982 |
+| gain4_chop_fast (V/V) | 3.9966 | 3.9952 | 3.9961 | 3.9958 | 3.9959 | 3.9962 | 3.9964 |
+| gain4_chop_lp (V/V) | 3.9925 | 3.9912 | 3.9917 | 3.9906 | 3.991 | 3.9922 | 3.9926 |
+| pm_fast (deg) | 66.52 | 70.678 | 70.359 | 71.132 | 66.653 | 65.546 | 74.733 |
+| pm_lp (deg) | 76.84 | 79.398 | 78.622 | 79.281 | 77.108 | 76.295 | 81.539 |
+| pm_fast_range_ends (deg) | 65.124 | 68.429 | 69.039 | 69.83 | 64.334 | 63.36 | 73.966 |
+| pm_lp_range_ends (deg) | 75.377 | 77.344 | 77.03 | 77.069 | 74.789 | 74.574 | 80.272 |
+| loop_gain_fast_range_ends (dB) | 63.504 | 63.495 | 64.841 | 64.446 | 64.72 | 64.885 | 64.031 |
+| loop_gain_lp_range_ends (dB) | 59.106 | 58.362 | 58.443 | 56.869 | 57.454 | 59.088 | 59.681 |
+| pm_pin_mid (deg) | 66.52 | 70.678 | 70.359 | 71.132 | 66.653 | 65.546 | 74.733 |
+| pm_pin_open (deg) | 76.84 | 79.398 | 78.622 | 79.281 | 77.108 | 76.295 | 81.539 |
+| pm4_fast (deg) | 61.132 | 66.377 | 65.597 | 67.073 | 61.844 | 60.152 | 70.516 |
+| pm4_lp (deg) | 79.963 | 81.097 | 80.953 | 80.716 | 79.478 | 79.614 | 82.869 |
+| loop_gain4_fast_range_ends (dB) | 55.273 | 55.66 | 58.577 | 58.374 | 58.533 | 58.153 | 56.594 |
+| loop_gain4_lp_range_ends (dB) | 52.293 | 52.046 | 52.351 | 50.827 | 51.398 | 52.93 | 52.965 |
+| pm_gain4_pin_mid (deg) | 61.391 | 66.692 | 65.888 | 67.403 | 62.194 | 60.464 | 70.76 |
+| pm_chop_fast (deg) | 65.102 | 68.405 | 69.017 | 69.806 | 64.306 | 63.335 | 73.947 |
+| pm_chop_lp (deg) | 75.358 | 77.326 | 77.011 | 77.051 | 74.768 | 74.554 | 80.254 |
+| pm_chop_pin_mid (deg) | 66.498 | 70.655 | 70.337 | 71.108 | 66.627 | 65.522 | 74.714 |
+| settle_fast (us) | 0.424 | 0.55 | 0.562 | 0.57 | 0.415 | 0.413 | 0.642 |
+| settle_lp (us) | 1.5201 | 2.48 | 2.2808 | 2.8553 | 1.9305 | 1.5412 | 2.7601 |
+| settle4_fast (us) | 0.501 | 0.533 | 0.582 | 0.383 | 0.445 | 0.492 | 0.473 |
+| settle4_lp (us) | 2.2916 | 3.3505 | 3.2668 | 3.8856 | 2.6905 | 2.347 | 3.8214 |
+| settle_chop_fast (us) | 0.424 | 0.55 | 0.562 | 0.571 | 0.415 | 0.413 | 0.642 |
+| settle_chop_lp (us) | 1.5202 | 2.48 | 2.2809 | 2.8548 | 1.9304 | 1.5413 | 2.7598 |
+| settle4_chop_fast (us) | 0.501 | 0.534 | 0.583 | 0.383 | 0.446 | 0.492 | 0.473 |
+| settle4_chop_lp (us) | 2.2964 | 3.355 | 3.2661 | 3.89 | 2.69 | 2.3517 | 3.821 |
+| startup (us) | 81.037 | 84.099 | 80.981 | 85.656 | 86.013 | 80.267 | 83.175 |
+| startup_ramp_1us (us) | 3.1749 | 3.5331 | 3.5973 | 3.5986 | 3.173 | 3.2189 | 3.6996 |
+| startup_ramp_1ms (us) | 852.1 | 880.18 | 856.33 | 890.9 | 891.62 | 844.88 | 876.25 |
+| idd_fast (uA) | 115.07 | 76.144 | 93.877 | 70.18 | 83.956 | 111.69 | 92.135 |
+| idd_lp (uA) | 19.467 | 12.656 | 15.445 | 11.478 | 13.756 | 18.394 | 15.947 |
+| idd_lp_stretch (uA) | 19.467 (missed) | 12.656 | 15.445 (missed) | 11.478 | 13.756 | 18.394 (missed) | 15.947 (missed) |
+| idd_pin_mid (uA) | 115.63 | 76.186 | 94.059 | 13.945 | 83.964 | 19.926 | 93.607 |
+| idd_pin_open (uA) | 19.467 | 12.656 | 15.445 | 11.478 | 13.756 | 18.394 | 15.947 |
+| idd4_fast (uA) | 115.31 | 76.372 | 94.149 | 70.478 | 84.272 | 111.98 | 92.309 |
+| idd4_lp (uA) | 19.516 | 12.72 | 15.512 | 11.549 | 13.834 | 18.467 | 15.975 |
+| idd_gain4_pin_mid (uA) | 114.87 | 75.569 | 93.388 | 69.515 | 83.241 | 111.27 | 93.006 |
+| idd_chop_pin_mid_fast (uA) | 115.61 | 76.186 | 94.058 | 70.184 | 83.964 | 112 | 93.575 |
+| idd_chop_pin_mid_lp (uA) | 20.004 | 12.698 | 15.626 | 11.481 | 13.765 | 18.714 | 17.387 |
+
+Against the run with the gain of 4 (the section above), the fast-mode phase margin is 1.8 to
+4.0 deg lower, since the chopper's switches load o1 and the gate line: 63.4 against 67.3 deg at
+ss_hot_rclow at vin = 0.6 V, the lowest gain-2 figure, and 60.2 against 61.7 deg at gain 4 at the
+same crossing, still 5.2 deg over the 55 deg row. State 1 gives the same gain to the fifth digit and settles within 5 ns of
+state 0. A pin held at vdd/2 settles in one state and holds it, but the receiver's Schmitt input
+then draws a little current: the chop pin adds 0.5 uA in low power at ff_hot_1v7 and 1.4 uA at
+ff_hot_rchigh, and the mode pin gives low power at sf_cold and ss_hot_rclow, where it adds 2.5
+and 1.5 uA. The offset and flip benches, which `make crossings` does not run, were not run at the
+crossings.
