@@ -11,7 +11,7 @@ A second pin, `gain4`, moves the pair's inverting gate from the divider's middle
 and takes half of the fast-mode Miller capacitance out of the loop. A third, `chop`, swaps the
 input pair's two sides at their gates and at their branch nodes, so that the pair's and the
 mirror's offsets change sign while the gain does not: the SAR averages one sample taken in each
-state, and the average's offset sigma is some 20 uV instead of 1 mV.
+state, and the average's offset sigma is 8 to 23 uV instead of about 1 mV.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices (cells/), simulated in
 ngspice. The op-amp core, the divider, the mode receiver and the bias are each drawn by one
