@@ -197,12 +197,13 @@ def draw(layout):
     via_stack(top, out.x, out.y, "met3", "met4", TRACK, TRACK)
     vout_pin = vline(top, out.x, out.y, strap_y, "met4", TRACK)
 
-    # INPUT, MODE AND GAIN PINS: met4 down to the bottom edge
+    # INPUT, MODE, CHOP AND GAIN PINS: met4 down to the bottom edge
     inp = core_point(CORE_INP)
     via_stack(top, inp.x, inp.y, "met3", "met4", TRACK, TRACK)
     vin_pin = vline(top, inp.x, inp.y, TRACK / 2, "met4", TRACK)
     # Each receiver's input is taken left on met3, clear of its tap stacks, then down on met4: the
-    # mode pin in the gap beside the bias, the gain pin between the two receivers' left edges.
+    # mode pin in the gap beside the bias, the chop pin between the mode and chop receivers' left
+    # edges, the gain pin between the chop and gain receivers' left edges (SHIFT apart).
     pins = {}
     pin_x = {"fast": receiver_x - LOWER_GAP / 2, "chop": receiver_x + SHIFT["chop"] / 2,
              "gain4": receiver_x + (SHIFT["chop"] + SHIFT["gain"]) / 2}

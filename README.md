@@ -89,10 +89,8 @@ given unless a corner is named; rows are in chop state 0 unless they say otherwi
 Each drawn leaf has its own configuration (signoff/bhima_core.toml, bhima_divider.toml,
 bhima_bias.toml, bhima_mode.toml), which runs DRC (Magic and KLayout), LVS (netgen) and
 extraction and judges one row on the block alone; the whole macro has signoff/bhima_buffer.toml,
-which adds the LEF check, the settle rows and the area. bhima_core.toml, bhima_mode.toml,
-bhima_buffer.toml and bhima.toml ended in SIGNOFF PASS on 2026-12-26 with the chopper;
-bhima_divider.toml and bhima_bias.toml, whose blocks did not change, in the CI run of the same
-day before it. The corner-closing run at the crossings that the specification's ranges allow is
+which adds the LEF check, the settle rows and the area. All six ended in SIGNOFF PASS in CI on a
+clean clone of 2026-12-26 with the chopper, which gave the same figures as the run above. The corner-closing run at the crossings that the specification's ranges allow is
 reported in "bhima-buffer: corner-closing run".
 
 ## The macro
@@ -145,9 +143,10 @@ configuration in signoff/ and prints signoff/pending. It needs:
 - for the mode controller, Verilator 5, Icarus Verilog 13, Yosys with read_slang and
   OpenROAD-flow-scripts under $FLOW_HOME.
 
-`.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-26, with an
-empty HOME, it took 17.5 minutes on 8 cores, and every configuration ended in SIGNOFF PASS. The acquire bench, with the controller in it, is the
-longest run at about 6 minutes a corner, and the corners run side by side.
+`.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-26 with the
+chopper (commit 35ed9c6), with an empty HOME, it took 23.4 minutes on 8 cores, and every
+configuration ended in SIGNOFF PASS. The acquire bench, with the controller in it, is the longest
+run at about 6 minutes a corner, and the corners run side by side.
 
 ## Layout of the project
 
