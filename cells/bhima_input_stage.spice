@@ -42,18 +42,19 @@ XMN6 db ng vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=3 nf=6 ad=6.09 as=8.12 pd=
 * CHOPPER
 * State 0 (c low): ga on inn, gb on inp, side A's branch is the mirror's diode and side B's drives
 * o1. State 1 swaps both ends, so the pair's and the mirror's offsets change sign at the output while
-* the loop's sign stays. No switch carries DC current, so their resistance sets only poles: 1.1 kOhm
-* at 1.7 V against the pair's gate (about 200 MHz, as the divider's tap switch) and against the
-* branch node's 0.12 pF (above 1 GHz). c and c_b break before they make; in the gap ng and o1 hold
-* their charge on the mirror's gates and on Cc. Every switched node sits at 0.1-0.6 V, so nfets with
-* the full gate drive pass them.
+* the loop's sign stays. No switch carries DC current, so their resistance sets only poles: 0.9-1.7
+* kOhm over the corners (1.1 kOhm at tt, at the schematic operating point in fast mode) against a
+* pair side's 0.7-0.8 pF of gate (160-190 MHz) and against the branch node's ~0.12 pF (0.8-1.4
+* GHz). c and c_b break before they make; in the gap of about 4 ns ng and o1 hold their charge on
+* the mirror's gates and on Cc, and vout moves by under 2 mV at tt (chop_flip). Every switched node
+* sits at 0.1-0.6 V, so nfets with the full gate drive pass them.
 XCA0 ga c_b inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ inputs: as small as the tap switches, so a flip moves about 1 fC
-XCA1 ga c inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB0 gb c_b inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB1 gb c inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN0 ng c_b da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode: Ron well under the mirror's 1/gm (3 kOhm fast)
-XCN1 ng c db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCA1 ga c inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ XCA0's state-1 partner, the same size so that both states load ga alike
+XCB0 gb c_b inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ side B's pair of switches, the same as side A's
+XCB1 gb c inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ XCB0's state-1 partner
+XCN0 ng c_b da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode: Ron a quarter to a third of the mirror half's 1/gm (4.2-4.7 kOhm fast), so its pole stays with the branch node
+XCN1 ng c db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ XCN0's state-1 partner
 XCO0 o1 c_b db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ output: only gates and Cc on o1, so no DC drop
-XCO1 o1 c da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCO1 o1 c da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ XCO0's state-1 partner
 
 .ends bhima_input_stage

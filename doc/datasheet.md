@@ -206,10 +206,12 @@ chopper.
 
 Eight nfet_01v8 switches of w = 1 um, l = 0.15 um do it, in bhima_input_stage, two to each node
 above, one on c and one on c_b. None carries DC current: the input switches feed gates, the gate
-line's switch joins a drain to gates, and o1 holds only the CS gate and Cc. Their 1.1 kOhm at
-1.7 V therefore adds no offset and no gain error, only a pole near 200 MHz against the pair's
-gate and one above 1 GHz against a branch node's 0.12 pF; the gate line's own 4 pF sits on the
-far side of the switch. Their junctions and wiring load o1, the gate line and the pair's gates
+line's switch joins a drain to gates, and o1 holds only the CS gate and Cc. Their 0.9 to 1.7 kOhm
+over the corners (1.1 kOhm at tt, schematic) therefore adds no offset and no gain error, only a
+pole at 160-190 MHz against a pair side's 0.7-0.8 pF of gate and one at 0.8-1.4 GHz against a
+branch node's ~0.12 pF; the gate line's own 3.5 pF sits on the far side of the switch, and the
+gate line's switch stays a quarter to a third of the mirror half's 1/gm (4.2-4.7 kOhm in fast
+mode), so the mirror's own pole is not moved. Their junctions and wiring load o1, the gate line and the pair's gates
 (inn's extracted capacitance rose from 41.9 to 48.2 fF), and the loop rows, run in both states,
 count them. In the drawing the switches stand in two groups of four, the input switches left of
 the mirror's ring and the branch switches between the rings; each group is mirrored about its own
@@ -264,7 +266,9 @@ come back within 0.4 mV of it. On the nominal circuit a flip shows only the swit
 so the bench runs on the first 14 fixed-seed samples at tt, whose last is the largest offset draw
 of the 30 (3.10 mV in state 0, about 2.9 sigma). A real part's output steps by the gain times the
 change of offset between the states; the bench gives no figure unless the settled step equals
-that, from two operating points of the same draw, within 10% or 0.2 mV. Printed figures, tt:
+that, from two operating points of the same draw, within 10% or 0.2 mV. The excursion holds the
+step itself and a dip of about 1.7 mV during the receiver's 4 ns break-before-make gap, when o1
+and the gate line float (waveforms of samples 7 and 14 in low power at tt). Printed figures, tt:
 
 | Flip | Fast mode | Low-power mode | Source |
 |---|---|---|---|
