@@ -144,7 +144,7 @@ configuration in signoff/ and prints signoff/pending. It needs:
   OpenROAD-flow-scripts under $FLOW_HOME.
 
 `.ci/run` installs what is missing and calls `make check`. On a clean clone of 2026-12-26 with the
-chopper (commit 35ed9c6), with an empty HOME, it took 23.4 minutes on 8 cores, and every
+chopper (commit bfbb828), with an empty HOME, it took 24.8 minutes on 8 cores, and every
 configuration ended in SIGNOFF PASS. The acquire bench, with the controller in it, is the longest
 run at about 6 minutes a corner, and the corners run side by side.
 
