@@ -6,7 +6,7 @@ when the controller and the model were planned (cases 1 to 3). The first landed 
 then reviewed by simulation (R-1 to R-5), and the plan for the layout, the model and the
 controller by reading (R-6 to R-10). The second landing was read again (R-11 to R-13), and so was
 the plan beyond the specification (R-14 to R-18), and the drawn macro, the gain of 4 and the
-chopper plan once more (R-19 to R-25). Each finding is a failing case worked through the design.
+chopper plan once more (R-19 to R-26). Each finding is a failing case worked through the design.
 The table gives its severity, the fix or the reason for none, the test or run that covers it,
 and where it stands.
 
@@ -60,15 +60,15 @@ Review of the plan
      - high
      - CCB switched on the o1 side, its idle plate parked on a replica of o1, fm and fm_b
        break-before-make.
-     - Acquire bench: mode changes after long stays at both output extremes, peak_mv and
-       recovery_us printed; function rows.
+     - Acquire bench: changes to fast after long stays at vout 0.4 V and to low power at 1.2 V,
+       peak_mv and recovery_us printed; function rows.
      - shown
    * - DR-5
      - The controller's ready waits are checked against nothing with a mode-change transient.
      - medium
-     - Waits from acquire's recovery over the corners and crossings plus 50%: 19 clocks to fast
-       (1.23 us at worst), 55 clocks to low power (3.61 us at worst); the controller drives the
-       pin in the acquire bench.
+     - Waits set from acquire's recovery over the corners and crossings: 20 clocks to fast and
+       75 clocks to low power (design notes, items 40 and 49). The controller drives the pin in
+       the acquire bench. The wait to fast is short of the recovery at the hot corners (R-26).
      - ctrl_bench; the acquire bench with the controller and the function rows at every corner.
      - shown
    * - DR-6
@@ -202,8 +202,8 @@ Review of the first landing
      - low
      - pbias reaches the core through an RC filter (83 kOhm, ~0.3 us), so the stage currents
        move slower than the loop.
-     - Acquire bench's peak and recovery per direction over the five corners: to fast 25-35 mV
-       and 0.92-1.21 us, to low power 24-42 mV and 2.60-3.67 us (tt: 29 and 33 mV).
+     - Acquire bench's peak per direction over the five corners: to fast 25-35 mV, to low power
+       24-42 mV (tt: 29 and 33 mV).
      - shown
 
 Review of the layout, model and controller plan
@@ -353,8 +353,8 @@ chopped input stage and is shown by the run named in the next section.
 Review of the drawn macro, the gain of 4 and the chopper plan
 --------------------------------------------------------------
 
-R-19 and R-20 come from re-running the landed design; R-21 to R-25 from a reading of the chopper
-and controller plan. The chopper's figures come from ``signoff run signoff/bhima.toml`` of
+R-19, R-20 and R-26 come from re-running the landed design; R-21 to R-25 from a reading of the
+chopper and controller plan. The chopper's figures come from ``signoff run signoff/bhima.toml`` of
 2026-12-26 on the working tree with all four leaves extracted (SIGNOFF PASS), the whole macro's
 from ``signoff run signoff/bhima_buffer.toml`` of the same day. R-19, R-20, R-23 and R-24 belong to
 the model and the controller, which follow the chopper.
@@ -423,4 +423,10 @@ the model and the controller, which follow the chopper.
        draw of the 30, 3.10 mV in state 0): largest excursion 1.1-25.7 mV, recovery to 0.4 mV
        0.01-2.13 us. The pair rows under the controller come with the controller.
      - shown in part
-
+   * - R-26
+     - The 2.0 us wait to fast is shorter than vout's recovery when hot. Acquire read it against
+       a mean the pbias tail moves.
+     - low
+     - Wait kept. The kept sample's acquisition covers the tail.
+     - Function rows.
+     - open (goal)

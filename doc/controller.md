@@ -1,8 +1,8 @@
 # Mode controller (bhima_ctrl)
 
 bhima_ctrl drives the buffer's mode pin `fast` and tells the SAR, through `ready`, when vout may
-be sampled. It runs on the SAR's clock (10 MHz). We keep `ready` low whenever `fast` may move, so
-the SAR never keeps a sample taken across a mode change or before the loop has recovered from one.
+be sampled. It runs on the SAR's clock (10 MHz). We keep `ready` low whenever `fast` may move and
+for a wait after each change, so the SAR never keeps a sample taken across a mode change.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -15,12 +15,27 @@ the SAR never keeps a sample taken across a mode change or before the loop has r
 | Parameter | Value | Meaning |
 |---|---|---|
 | RESET_WAIT | 2200 clocks | after the synchronised release of rst_n: start-up limit 200 us plus low-power settling 8 us, with margin |
-| TO_FAST_WAIT | 20 clocks | after a change to fast mode: longest recovery 1.31 us (ff_hot_rchigh), plus 50% |
-| TO_LP_WAIT | 75 clocks | after a change to low-power mode: longest recovery 4.98 us (ss_cold), plus 50% |
+| TO_FAST_WAIT | 20 clocks | after a change to fast mode, shorter than vout's recovery at the hot corners (see below) |
+| TO_LP_WAIT | 75 clocks | after a change to low-power mode, 45% longer than the longest recovery, 5.16 us (ss_cold) |
 
-The mode-change waits come from the acquire bench, with the controller in d_cosim and all four
-leaves extracted: the time until vout stays within 0.4 mV after each change, over the five
-sign-off corners and the seven crossings (design notes, items 40 and 49).
+The mode-change waits were set from the acquire bench, with the controller in d_cosim and all four
+leaves extracted, over the five sign-off corners and the seven crossings (design notes, items 40
+and 49). That bench reads vout's recovery to 0.4 mV against its mean from `ready` to the next
+acquisition. After a change to fast mode, pbias relaxes slowly to its new value and vout follows
+it. The mean still moves with this tail, so the bench's figure is shorter than the recovery to
+vout's final value. Against the final value, the 20 clocks are shorter than vout's recovery to
+within 0.4 mV at the hot corners at either gain, and at tt at gain 4. This was found in a separate
+run of the whole macro extracted as one, with the mode pin driven by a kit buffer cell and the
+final value read at the end of a long stay after the change. That run is not part of the sign-off.
+It agrees with the acquire bench after a change to low power, where the 5.16 us comes from
+`signoff run signoff/bhima.toml` of 2026-12-26 with the chopper.
+
+The first sample kept after a change to fast mode still meets the whole-circuit row, because the
+rest of the tail is small against the row by the end of the sample's 1 us acquisition. In the
+acquire bench, whose SAR starts each acquisition at least 1.2 us after `ready` rises (its
+conversion lead), the worst kept sample is 0.98 mV (ff_hot) against 4 mV at tt and 10 mV over the
+corners. The goal of a wait 50% longer than the recovery is missed in both directions and stays
+listed in signoff/pending.
 
 ## Operation
 

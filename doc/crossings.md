@@ -149,8 +149,11 @@ controller's waits (design notes, item 49), with a 7.4 us wait after a change to
 | Figure | ff_hot_1v7 | fs_cold | sf_hot | sf_cold | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|---|
 | err_mv, worst kept sample (mV) | 0.71 | 1.10 | 0.55 | 0.76 | 0.95 | 0.75 | 0.69 |
-| recovery after a change to fast (us) | 0.99 | 0.92 | 1.07 | 0.84 | 0.72 | 0.92 | 1.31 |
 | recovery after a change to low power (us) | 2.23 | 4.05 | 3.81 | 4.37 | 3.54 | 2.14 | 2.95 |
+
+The bench's recovery after a change to fast is not given. It reads vout against its mean from
+`ready` to the next acquisition, which pbias's slow relaxation still moves, so it is shorter than
+the recovery to vout's final value (notes "Mode controller (bhima_ctrl)").
 
 ## Run of 2026-12-25 with the gain of 4
 

@@ -366,7 +366,9 @@ while designing (not kept in the project), the others from `signoff sim` or `sig
     7.4 us 4.98 us at ss_cold (4.37 us at sf_cold, the longest crossing). Fix: the waits by the
     same rule on the figure that no longer moved with the window, TO_FAST_WAIT = 20 (2.0 us) and
     TO_LP_WAIT = 75 (7.5 us). The runs were `signoff sim` of the acquire bench at the five corners
-    and at the seven crossings (signoff/crossings/bhima_crossings.toml).
+    and at the seven crossings (signoff/crossings/bhima_crossings.toml). The to-fast figures of
+    this item and of item 40 are read against vout's mean after `ready`, so they fall short of the
+    recovery to its final value (notes "Mode controller (bhima_ctrl)").
 
 ## Benches added with the datasheet
 
