@@ -68,7 +68,7 @@ Review of the plan
      - medium
      - Waits set from acquire's recovery over the corners and crossings: 20 clocks to fast and
        75 clocks to low power (design notes, items 40 and 49). The controller drives the pin in
-       the acquire bench. The wait to fast is short of the recovery at the hot corners (R-26).
+       the acquire bench. The wait to fast is short of the recovery at some hot corners (R-26).
      - ctrl_bench; the acquire bench with the controller and the function rows at every corner.
      - shown
    * - DR-6
@@ -424,9 +424,9 @@ the model and the controller, which follow the chopper.
        0.01-2.13 us. The pair rows under the controller come with the controller.
      - shown in part
    * - R-26
-     - The 2.0 us wait to fast is shorter than vout's recovery when hot. Acquire read it against
-       a mean the pbias tail moves.
+     - The 2.0 us wait to fast is shorter than vout's recovery when hot at 1.2 V, and at tt,
+       gain 4. Acquire read a moving mean.
      - low
-     - Wait kept. The kept sample's acquisition covers the tail.
+     - Kept. The acquisition covers the tail.
      - Function rows.
      - open (goal)

@@ -1,7 +1,7 @@
 // Mode controller of bhima-buffer: drives the mode pin and tells the SAR when vout may be sampled.
 module bhima_ctrl #(
     parameter int unsigned RESET_WAIT   = 2200,  // clocks: start-up limit 200 us + low-power settling 8 us, at 10 MHz
-    parameter int unsigned TO_FAST_WAIT = 20,    // clocks: shorter than vout's recovery when hot, the acquisition after it covers the tail
+    parameter int unsigned TO_FAST_WAIT = 20,    // clocks: short of vout's recovery at some corners (the acquisition covers the tail)
     parameter int unsigned TO_LP_WAIT   = 75     // clocks: recovery after a change to low-power mode, 5.16 us at worst
 ) (
     input  logic clk,

@@ -77,7 +77,7 @@ given unless a corner is named; rows are in chop state 0 unless they say otherwi
 | Bias start-up, 0 -> 1.7 V ramp of 100 us | <= 200 us | 80.2-85.5 us | 80.2-83.2 us | extracted leaves |
 | Bias start-up from 1 us and 1 ms ramps (project rows) | <= 101 us / <= 1100 us | 3.1-3.9 us and 845-894 us, both modes | | extracted leaves |
 | Whole circuit into the SAR sampling network under bhima_ctrl, worst error of the kept samples | <= 4 mV (tt), <= 10 mV | 0.78 mV at tt, 0.98 mV at worst (ff_hot); 16 samples kept and 3 repeated at every corner | | extracted leaves, controller RTL in d_cosim |
-| Mode change: largest excursion of vout, and its recovery to 0.4 mV after a change to low power (printed) | | to fast at vout 0.4 V: 36.6-44.0 mV; the recovery is longer than the 2.0 us wait at the hot corners (datasheet, "Mode controller") | to low power at vout 1.2 V: 19.1-33.8 mV, 2.16-5.16 us | extracted leaves |
+| Mode change: largest excursion of vout, and its recovery to 0.4 mV after a change to low power (printed) | | to fast at vout 0.4 V: 36.6-44.0 mV; the recovery can outlast the 2.0 us wait at the hot corners (datasheet, "Mode controller") | to low power at vout 1.2 V: 19.1-33.8 mV, 2.16-5.16 us | extracted leaves |
 | Mode pin at vdd/2 and open (project rows): supply at tt, phase margin | <= 140 / <= 25 uA, >= 55 deg | vdd/2: the receiver settles in fast mode, 86.7 uA, >= 67.3 deg | open: low power, 14.4 uA, >= 77.3 deg | extracted leaves |
 | Area | 25,000 um2 for the macro | macro 24,764 um2; core 11,823, divider 4,960 | bias 3,608, mode receiver 427 (three) | layout |
 | Mode controller testbench around the model: failed checks | 0 | 0 | | RTL and model |

@@ -15,7 +15,7 @@ for a wait after each change, so the SAR never keeps a sample taken across a mod
 | Parameter | Value | Meaning |
 |---|---|---|
 | RESET_WAIT | 2200 clocks | after the synchronised release of rst_n: start-up limit 200 us plus low-power settling 8 us, with margin |
-| TO_FAST_WAIT | 20 clocks | after a change to fast mode, shorter than vout's recovery at the hot corners (see below) |
+| TO_FAST_WAIT | 20 clocks | after a change to fast mode, shorter than vout's recovery at some hot corners (see below) |
 | TO_LP_WAIT | 75 clocks | after a change to low-power mode, 45% longer than the longest recovery, 5.16 us (ss_cold) |
 
 The mode-change waits were set from the acquire bench, with the controller in d_cosim and all four
@@ -24,10 +24,13 @@ and 49). That bench reads vout's recovery to 0.4 mV against its mean from `ready
 acquisition. After a change to fast mode, pbias relaxes slowly to its new value and vout follows
 it. The mean still moves with this tail, so the bench's figure is shorter than the recovery to
 vout's final value. Against the final value, the 20 clocks are shorter than vout's recovery to
-within 0.4 mV at the hot corners at either gain, and at tt at gain 4. This was found in a separate
-run of the whole macro extracted as one, with the mode pin driven by a kit buffer cell and the
-final value read at the end of a long stay after the change. That run is not part of the sign-off.
-It agrees with the acquire bench after a change to low power, where the 5.16 us comes from
+within 0.4 mV at the hot corners at either gain when vout stands near 1.2 V, and at tt at gain 4.
+At ff_hot they are only just short. This was found in a separate run of the whole macro extracted
+as one, with the mode pin driven by a kit buffer cell and the final value read at the end of a
+long stay after the change. A run of the extracted leaves at gain 2, with the acquire bench's
+inverter on the mode pin, agreed at tt, ss_hot and ff_hot, and at ff_hot with vout at 0.4 V it
+found the recovery inside the wait. Neither run is part of the sign-off. After a change to low
+power the separate run agrees with the acquire bench, whose longest recovery, 5.16 us, comes from
 `signoff run signoff/bhima.toml` of 2026-12-26 with the chopper.
 
 The first sample kept after a change to fast mode still meets the whole-circuit row, because the

@@ -110,7 +110,7 @@ and a low-power current of 15 uA, met with 14.4 uA.
 | of which the 10 kOhm source | 57 uV rms | 20 uV rms | tt | extracted |
 | Distortion of a full-scale sine (0.4 to 1.2 V) | -74.4 dB at 327 kHz | -74.1 dB at 32.7 kHz | tt; about -99 dB at a tenth of each frequency | model, with the tt parameters of the earlier core (doc/model.md) |
 | Mode-change kick of vout | 36.6-44.0 mV (change to fast) | 19.1-33.8 mV (change to low power) | five corners, change to fast after a long stay at vout 0.4 V, change to low power after a long stay at 1.2 V | extracted |
-| Recovery to 0.4 mV after a mode change | longer than the controller's 2.0 us wait at the hot corners (see Mode controller) | 2.16-5.16 us (to low power) | five corners | extracted |
+| Recovery to 0.4 mV after a mode change | can outlast the controller's 2.0 us wait at the hot corners (see Mode controller) | 2.16-5.16 us (to low power) | five corners | extracted |
 | Bias block current (core, Iu and start-up detector) | 2.07-3.67 uA | 0.80-1.42 uA | five corners, 1.7 V | extracted |
 | Bias core current I0 | 0.277-0.478 uA (0.358 at tt) | same | five corners, 1.7 V | extracted |
 | Start-up from a 1 us supply ramp | 3.1-3.9 us | 3.1-3.7 us | five corners, 1.7 V | extracted |
@@ -400,18 +400,19 @@ checks are described in the notes "Mode controller (bhima_ctrl)".
 | Wait | Clocks | Time | Source |
 |---|---|---|---|
 | After reset | 2200 | 220 us | start-up limit 200 us plus low-power settling 8 us, with margin |
-| After a change to fast mode | 20 | 2.0 us | shorter than vout's recovery to 0.4 mV at the hot corners, covered by the first kept sample's acquisition |
+| After a change to fast mode | 20 | 2.0 us | shorter than vout's recovery to 0.4 mV at some hot corners, covered by the first kept sample's acquisition |
 | After a change to low power | 75 | 7.5 us | longest recovery to 0.4 mV, 4.98 us (ss_cold), plus 50%, when set; with the gain-4 core and the chopper it is 5.16 us (ss_cold, `signoff run signoff/bhima.toml` of 2026-12-26), and the wait is 45% longer |
 
 The waits were set from the acquire bench, with the controller in d_cosim and all four leaves
 extracted, over the five corners and the seven crossings. After a change to fast mode that bench's
 recovery figure is short, because it reads vout against its mean from `ready` to the next
 acquisition, which pbias's slow relaxation still moves. Against vout's final value, the 2.0 us wait
-is shorter than the recovery to within 0.4 mV at the hot corners at either gain, and at tt at
-gain 4, so no to-fast recovery figure is given. The first sample kept after the change still meets
-the whole-circuit row, because the rest of the tail is small against it by the end of the sample's
-1 us acquisition. The notes "Mode controller (bhima_ctrl)" name the runs behind this. The goal of
-a wait 50% longer than the recovery is missed in both directions and is listed in signoff/pending.
+is shorter than the recovery to within 0.4 mV at the hot corners at either gain when vout stands
+near 1.2 V, and at tt at gain 4, so no to-fast recovery figure is given. The first sample kept after
+the change still meets the whole-circuit row, because the rest of the tail is small against it by
+the end of the sample's 1 us acquisition. The notes "Mode controller (bhima_ctrl)" name the runs
+behind this. The goal of a wait 50% longer than the recovery is missed in both directions and is
+listed in signoff/pending.
 
 | Check | Result | Source |
 |---|---|---|
